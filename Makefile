@@ -14,7 +14,7 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PLACED   := $(CELLS:%=build/sch/%.sch)
 
-.PHONY: all netlists sch placed rtl synth views test clean
+.PHONY: all netlists sch placed rtl synth views test signoff check bench regulation clean
 
 all: views
 
@@ -46,6 +46,30 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$@.log 2>&1
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Benches, tests and sign-off
+# ------------------------------------------------------------------------------
+
+# One bench at one corner, e.g. make bench BENCH=zcd_trim CORNER=ss
+bench: views
+	signoff sim signoff/hebo.toml $(BENCH) --corner $(CORNER)
+
+regulation: views
+	signoff sim signoff/hebo.toml regulation --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off; SIGNOFF OPEN passes only because every open item is listed
+signoff: views
+	@mkdir -p build
+	signoff run signoff/hebo.toml 2>&1 | tee build/signoff.log
+	@echo "---- signoff/pending ----"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+
+check: test signoff
 
 clean:
 	rm -rf build

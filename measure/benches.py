@@ -12,7 +12,6 @@ from .waveform import MeasureError, crossings, load, window
 TARGET_3V3 = 3.3
 TARGET_5V0 = 5.0
 OUTPUT_CAPACITANCE = 2.2e-6
-INPUT_CAPACITANCE = 10e-6
 TIMEOUT_3V3 = 700e-9
 TIMEOUT_5V0 = 300e-9
 
@@ -34,7 +33,7 @@ def cpu_seconds(log_path):
 # ------------------------------------------------------------------------------
 
 REGULATION_COLUMNS = ["vin", "iin", "vo3", "vo5", "io3", "io5", "il",
-                      "gp3", "vmax3", "gp5", "sag3", "sag5", "ready", "vdd"]
+                      "gp3", "vmax3", "gp5", "vh", "sag3", "sag5", "ready", "vdd"]
 
 
 def burst_starts(time, sag, rail):
@@ -74,17 +73,16 @@ def regulation(path):
 
     figures["efficiency_pct"] = efficiency.efficiency_pct(
         part["time"], part["vin"], part["iin"],
-        [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])], OUTPUT_CAPACITANCE,
-        INPUT_CAPACITANCE)
+        [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])], OUTPUT_CAPACITANCE)
 
     ioff = {}
-    for label, gate, rail_name in (("3v3", "gp3", "vmax3"), ("5v0", "gp5", "vo5")):
+    for label, gate, rail_name in (("3v3", "gp3", "vmax3"), ("5v0", "gp5", "vh")):
         _, currents = turnoff.turnoff_currents(part["time"], part[gate], part[rail_name], part["il"])
         ioff[label] = turnoff.extremes(1e3 * currents)
         figures[f"turnoffs_{label}"] = len(currents)
 
     lengths3 = turnoff.release_lengths(part["time"], part["gp3"], part["vmax3"])
-    lengths5 = turnoff.release_lengths(part["time"], part["gp5"], part["vo5"])
+    lengths5 = turnoff.release_lengths(part["time"], part["gp5"], part["vh"])
     figures["timeouts"] = (turnoff.count_timeouts(lengths3, TIMEOUT_3V3)
                            + turnoff.count_timeouts(lengths5, TIMEOUT_5V0))
     figures["window_us"] = 1e6 * (part["time"][-1] - part["time"][0])

@@ -1,0 +1,45 @@
+* HEBO power-down current, outputs held at 3.3 V and 5.0 V, clock running
+* ------------------------------------------------------------------------------
+* powerdown.sp  current from vin and both outputs asleep
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/include/passives.spice
+.include $ROOT/benches/include/board.spice
+.include $ROOT/build/synth/hebo_trim_cells.spice
+.include $ROOT/netlist/hebo_zcd.spice
+.include $ROOT/netlist/hebo_top.spice
+
+* Supply, sensed into the board
+Xsupply    vs       hebo_vin_source
+Viin       vs       bvin     0
+Xboard     bvin o3 o5 vref_s clk_s pd_s ready hebo_board
+
+* Outputs held at target with loads off
+Vhold3     h3       0        3.3
+Rsense3    h3       o3       10m
+Vhold5     h5       0        5.0
+Rsense5    h5       o5       10m
+
+* Reference and clock; pd stays high
+Vref       vref_s   0        1.2
+Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vpd        pd_s     0        {vdd}
+
+.ic v(o3)=3.3 v(o5)=5.0 v(xboard.xcap_o3.esr)=3.3 v(xboard.xcap_o5.esr)=5.0
+
+.save i(viin) i(vhold3) i(vhold5)
+.tran 5n 60u
+
+.control
+set num_threads=1
+run
+let ivin = i(viin)
+let iout3v3 = -i(vhold3)
+let iout5v0 = -i(vhold5)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata powerdown.txt ivin iout3v3 iout5v0
+rusage time
+.endc
+.end

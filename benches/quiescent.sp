@@ -1,0 +1,46 @@
+* HEBO quiescent current after trim, outputs held in regulation
+* ------------------------------------------------------------------------------
+* quiescent.sp  controller current with no pulse pending
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/include/passives.spice
+.include $ROOT/benches/include/board.spice
+.include $ROOT/build/synth/hebo_trim_cells.spice
+.include $ROOT/netlist/hebo_zcd.spice
+.include $ROOT/netlist/hebo_top.spice
+
+* Supply, sensed into the board
+Xsupply    vs       hebo_vin_source
+Viin       vs       bvin     0
+Xboard     bvin o3 o5 vref_s clk_s pd_s ready hebo_board
+
+* Outputs held 1 % above target, inside regulation and above the
+* comparators' falling trip, so that no pulse is pending
+Vhold3     h3       0        3.333
+Rsense3    h3       o3       10m
+Vhold5     h5       0        5.05
+Rsense5    h5       o5       10m
+
+* Reference, clock and wake-up
+Vref       vref_s   0        1.2
+Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
+
+.ic v(o3)=3.333 v(o5)=5.05 v(xboard.xcap_o3.esr)=3.333 v(xboard.xcap_o5.esr)=5.05
+
+.save i(viin) i(vhold3) i(vhold5)
+.tran 5n 100u
+
+.control
+set num_threads=1
+run
+let ivin = i(viin)
+let iout3v3 = -i(vhold3)
+let iout5v0 = -i(vhold5)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata quiescent.txt ivin iout3v3 iout5v0
+rusage time
+.endc
+.end

@@ -1,0 +1,65 @@
+* HEBO regulation with fixed loads, from regulated outputs through wake-up
+* ------------------------------------------------------------------------------
+* regulation.sp  both outputs under resistive loads
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/include/passives.spice
+.include $ROOT/benches/include/board.spice
+.include $ROOT/benches/include/trim_rtl.spice
+.include $ROOT/netlist/hebo_zcd.spice
+.include $ROOT/netlist/hebo_top.spice
+
+* A window of two burst cycles takes about 1 ms where an output has 100 uA
+.param light = {min(iload_3v3, iload_5v0) < 0.5m}
+.param tstop = {light ? 1.1m : 0.36m}
+
+* Supply, sensed into the board
+Xsupply    vs       hebo_vin_source
+Viin       vs       bvin     0
+Xboard     bvin o3 o5 vref_s clk_s pd_s ready hebo_board
+
+* Loads
+Vio3       o3       l3       0
+Rload3     l3       0        {3.3/iload_3v3}
+Vio5       o5       l5       0
+Rload5     l5       0        {5.0/iload_5v0}
+
+* Reference, clock and wake-up
+Vref       vref_s   0        1.2
+Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
+Vvdd       vddref   0        {vdd}
+
+.ic v(o3)=3.3 v(o5)=5.0 v(xboard.xcap_o3.esr)=3.3 v(xboard.xcap_o5.esr)=5.0
++ v(xboard.out3v3)=3.3 v(xboard.out5v0)=5.0
+
+.save v(bvin) i(viin) v(o3) v(o5) i(vio3) i(vio5) i(v.xboard.vinductor)
++ v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0)
++ v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref)
+.tran 2n {tstop}
+
+.control
+set num_threads=1
+run
+let vin = v(bvin)
+let iin = i(viin)
+let vo3 = v(o3)
+let vo5 = v(o5)
+let io3 = i(vio3)
+let io5 = i(vio5)
+let il = i(v.xboard.vinductor)
+let gp3 = v(xboard.xdut.gp3v3)
+let vmax3 = v(xboard.xdut.vmax3)
+let gp5 = v(xboard.xdut.gp5v0)
+let sag3 = v(xboard.xdut.sag3v3)
+let sag5 = v(xboard.xdut.sag5v0)
+let ready = v(ready)
+let vh = v(xboard.out5v0)
+let vdd = v(vddref)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata regulation.txt vin iin vo3 vo5 io3 io5 il gp3 vmax3 gp5 vh sag3 sag5 ready vdd
+rusage time
+.endc
+.end

@@ -1,0 +1,132 @@
+==================================
+HEBO design review of the plan
+==================================
+
+1. Method
+=========
+
+The plan was read against the specification by reviews that worked concrete
+cases through it (headroom, range, stability and start-up at the worst corner,
+the logic's sequences and the CPU time of the longest run). Nothing was
+simulated in the reviews. Each finding that held was fixed in the plan, and no
+limit of the specification was eased. The column "covered by" names the bench,
+row or test that exercises the case in this project, or the open item of
+signoff/pending that will carry it where that part is not built yet.
+
+2. First review
+===============
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A plain 4-bit successive approximation truncates, so a quarter of
+       mismatch samples end more than 3 mV from zero.
+     - serious
+     - A half-step DAC unit is switched in while cal is high, so the search
+       rounds. Step 3.5-4.5 mV, range at least +-26 mV.
+     - Rows zcd_trip_3v3 and zcd_trip_5v0 (bench zcd_trim, 10 samples at
+       tt, ss, ff). The logic bench with offsets a quarter step either side
+       of each code boundary is open (logic_bench in signoff/pending).
+   * - 2
+     - At 100 uA the hysteresis band takes up to 730 us to droop through, so
+       a 300 us window can hold no 5.0 V turn-off.
+     - serious
+     - The regulation window holds at least two burst cycles of each output
+       (1.1 ms where an output carries 100 uA). The measurement fails on
+       fewer than two turn-offs or no whole burst cycle.
+     - Unit tests of measure/turnoff.py and measure/benches.py; rows
+       vout_regulation, turnoff_current_3v3 and turnoff_current_5v0 at the
+       100 uA points.
+   * - 3
+     - CI time was undercounted, and an undamped 0.5 nH package rings at
+       1 GHz after every edge.
+     - serious
+     - 5 ohm across every package and ESL inductance in the long benches,
+       the single-pulse bench undamped, CPU time printed by every bench.
+     - cpu_s of every bench; CI wall time recorded with each landing.
+   * - 4
+     - The bench clock keeps running in power-down, and the clock pins of
+       the trim flops alone draw 0.6-0.7 uA at ff and 85 C.
+     - serious
+     - The trim logic sits behind a kit clock gate closed by pd.
+     - Row powerdown_current, with clk running at 1 MHz and the trim logic
+       as kit transistor cells.
+   * - 5
+     - The model's cold start began normal pulses into a discharged 3.3 V
+       output, whose release never reaches zero current.
+     - serious
+     - Shortened 3.3 V releases handed to the 5.0 V output until out3v3 is
+       above vin + 0.6 V, and a model test bounding the release current.
+     - Open: the model is not built (model and coldstart_model in
+       signoff/pending).
+   * - 6
+     - The vmax3 pair conducts only |Vtp| past the crossing, while MP3's
+       drain junction opens first and injects into the substrate.
+     - moderate
+     - A sw-to-well device that conducts before the junction, and the
+       kit's pnp_05v5 in the power-stage benches.
+     - Single-pulse bench (sw_minus_vmax3_v, mp3_junction_nc), a make
+       target.
+   * - 7
+     - The ZCD delay was set at a ramp it never sees.
+     - moderate
+     - Delay at most 8 ns at 1.0 mV/ns (5.0 V) and 12 ns at 0.5 mV/ns
+       (3.3 V).
+     - Bench zcd_delay (a make target); rows turnoff_current_3v3 and
+       turnoff_current_5v0.
+   * - 8
+     - One 1 us release timeout lets a missed 5.0 V detection pull 2.4 % of
+       a burst back out of out5v0.
+     - moderate
+     - Timeouts of 300 ns (5.0 V) and 700 ns (3.3 V).
+     - timeouts printed by the regulation bench.
+   * - 9
+     - With a fast comparator, sw passes the output before an edge-armed
+       latch is set, so the release runs to the timeout.
+     - moderate
+     - The latch arms on the comparator's level while set, and the dead
+       time ends as MN's gate falls below threshold.
+     - timeouts printed by the regulation bench at every corner.
+   * - 10
+     - Dead-time current of a 3.3 V pulse flows into out5v0 through MP5's
+       junction.
+     - moderate
+     - The short adaptive dead time keeps it under 0.15 nC a pulse.
+     - Single-pulse bench (q_out5v0_during_3v3_nc).
+   * - 11
+     - pd's fall releases the trim reset asynchronously to clk.
+     - moderate
+     - Two-flop reset synchroniser.
+     - Open: the logic bench that releases pd at several clock phases is
+       not built (logic_bench in signoff/pending).
+   * - 12
+     - The regulation budget left out a pulse step and the output
+       comparator's delay.
+     - moderate
+     - Hysteresis 3-5 mV and delay at most 0.5 us at 4 mV/us, for a budget
+       of 2.45 %.
+     - Row vout_regulation; bench vcomp (a make target).
+   * - 13
+     - The worst switch resistance is at ff and 85 C, not at ss.
+     - minor
+     - Text corrected.
+     - Row efficiency at every corner.
+   * - 14
+     - Wake-up loads sized at the target draw only 0.95 mA when sagged.
+     - minor
+     - Loads sized for 1 mA at the sagged voltage.
+     - Row wakeup_time.
+   * - 15
+     - The cal wording read as tying both comparator inputs to sw.
+     - minor
+     - A third switch feeds the sw-side input from the output in cal.
+     - Bench zcd_trim.

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_regulation.py  regulation bench figures on a made-up record
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure.benches import REGULATION_COLUMNS, regulation
+from measure.waveform import MeasureError
+
+STEP = 1e-9
+
+
+def record(bursts_3v3=5, bursts_5v0=5, release=100e-9):
+    time = np.arange(0.0, 400e-6, STEP)
+    data = {name: np.zeros_like(time) for name in REGULATION_COLUMNS}
+    data["vdd"][:] = 1.8
+    data["vin"][:] = 1.8
+    data["iin"][:] = 10e-3
+    data["ready"][time > 40e-6] = 1.8
+    data["vo3"][:] = 3.3 * 1.01                                       # 1 % high
+    data["vo5"][:] = 5.0 - 0.1                                        # 2 % low
+    data["io3"][:] = 1e-3
+    data["io5"][:] = 1e-3
+    data["vmax3"][:] = 3.3
+    data["vh"][:] = 4.9
+    data["gp3"][:] = 3.3
+    data["gp5"][:] = 4.9
+    # One pulse a burst, the 3.3 V turn-off at +5 mA and the 5.0 V one at -7 mA
+    for index in range(bursts_3v3):
+        start = 50e-6 + index * 60e-6
+        data["sag3"][(time >= start) & (time < start + 2e-6)] = 1.8
+        end = start + 1e-6 + release
+        on = (time >= start + 1e-6) & (time < end)
+        data["gp3"][on] = 0.0
+        span = (time >= start + 1e-6) & (time < end + 20e-9)
+        data["il"][span] = 0.005 + 1e5 * (end - time[span])
+    for index in range(bursts_5v0):
+        start = 55e-6 + index * 60e-6
+        data["sag5"][(time >= start) & (time < start + 2e-6)] = 1.8
+        end = start + 1e-6 + release
+        on = (time >= start + 1e-6) & (time < end)
+        data["gp5"][on] = 0.0
+        span = (time >= start + 1e-6) & (time < end + 20e-9)
+        data["il"][span] = -0.007 + 1e5 * (end - time[span])
+    return time, data
+
+
+def write(path, time, data):
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(" ".join(["time"] + REGULATION_COLUMNS) + "\n")
+        table = np.column_stack([time] + [data[name] for name in REGULATION_COLUMNS])
+        np.savetxt(handle, table, fmt="%.9e")
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    path = tmp_path_factory.mktemp("regulation") / "regulation.txt"
+    write(path, *record())
+    return regulation(path)
+
+
+def test_worst_output_error(figures):
+    values, _ = figures
+    assert values["vout_error_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_efficiency_known_answer(figures):
+    values, _ = figures
+    # 3.333 mW + 4.9 mW out of 18 mW, with steady outputs
+    assert values["efficiency_pct"] == pytest.approx(100 * (3.333e-3 + 4.9e-3) / 18e-3, rel=1e-4)
+
+
+def test_turnoff_currents_keep_their_sign(figures):
+    _, ioff = figures
+    assert ioff["3v3"] == pytest.approx((5.0, 5.0), abs=0.2)
+    assert ioff["5v0"] == pytest.approx((-7.0, -7.0), abs=0.2)
+
+
+def test_no_timeouts(figures):
+    values, _ = figures
+    assert values["timeouts"] == 0
+
+
+def test_long_releases_count_as_timeouts(tmp_path):
+    path = tmp_path / "regulation.txt"
+    write(path, *record(release=650e-9))
+    values, _ = regulation(path)
+    # 650 ns reaches 0.9 of the 700 ns 3.3 V timeout and passes the 300 ns one.
+    # The window opens at the first 5.0 V burst, after the first 3.3 V pulse.
+    assert values["timeouts"] == 4 + 5
+
+
+def test_one_burst_cycle_missing_fails(tmp_path):
+    path = tmp_path / "regulation.txt"
+    write(path, *record(bursts_5v0=1))
+    with pytest.raises(MeasureError, match="burst"):
+        regulation(path)
