@@ -18,21 +18,19 @@ def load(path, names):
     try:
         with open(path, encoding="utf-8") as handle:
             header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
+            if not header or header[0] != "time":
+                raise MeasureError(f"{path}: no wrdata header starting with time")
+            table = np.loadtxt(handle, dtype=float, ndmin=2)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no wrdata header starting with time")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    width = len(header)
-    for number, row in enumerate(rows, start=2):
-        if len(row) != width:
-            raise MeasureError(f"{path}:{number}: {len(row)} columns, header has {width}")
-    try:
-        table = np.array(rows, dtype=float)
     except ValueError as error:
-        raise MeasureError(f"{path}: unparsed number: {error}") from error
+        text = str(error)
+        kind = "unparsed number" if "convert" in text else "columns"
+        raise MeasureError(f"{path}: {kind}: {text}") from error
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if table.shape[1] != len(header):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, header has {len(header)}")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
