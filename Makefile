@@ -71,5 +71,32 @@ signoff: views
 
 check: test signoff
 
+# ------------------------------------------------------------------------------
+# Trim logic
+# ------------------------------------------------------------------------------
+
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RTL         := rtl/hebo_trim_top.sv rtl/hebo_trim.sv
+TRIM_PORTS  := vin vss clk pd cmp3v3 cmp5v0 cal ready \
+               trim3v3_3 trim3v3_2 trim3v3_1 trim3v3_0 trim5v0_3 trim5v0_2 trim5v0_1 trim5v0_0
+
+rtl: build/hebo_trim.vvp
+
+# Icarus image for d_cosim, with the kit's model of the clock gate
+build/hebo_trim.vvp: rtl/hebo_trim_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hebo_trim_cosim -o $@ $^ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+synth: build/synth/hebo_trim_cells.spice
+
+build/synth/hebo_trim.json: flow/synth.ys $(RTL)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s flow/synth.ys
+
+build/synth/hebo_trim_cells.spice: build/synth/hebo_trim.json tools/synth_netlist_to_spice.py
+	$(PYTHON) tools/synth_netlist_to_spice.py $< $@ --top hebo_trim_top --name hebo_trim_logic \
+	  --ports "$(TRIM_PORTS)"
+
 clean:
 	rm -rf build

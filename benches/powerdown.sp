@@ -28,7 +28,8 @@ Vpd        pd_s     0        {vdd}
 .ic v(o3)=3.3 v(o5)=5.0 v(xboard.xcap_o3.esr)=3.3 v(xboard.xcap_o5.esr)=5.0
 
 .save i(viin) i(vhold3) i(vhold5)
-.tran 5n 60u
+.option trtol=1
+.tran 5n 60u 0 100n
 
 .control
 set num_threads=1

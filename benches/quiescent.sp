@@ -29,7 +29,8 @@ Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 .ic v(o3)=3.333 v(o5)=5.05 v(xboard.xcap_o3.esr)=3.333 v(xboard.xcap_o5.esr)=5.05
 
 .save i(viin) i(vhold3) i(vhold5)
-.tran 5n 100u
+.option trtol=1
+.tran 5n 100u 0 100n
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ Vvdd       vddref   0        {vdd}
 .save v(bvin) i(viin) v(o3) v(o5) i(vio3) i(vio5) i(v.xboard.vinductor)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0)
 + v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref)
-.tran 2n {tstop}
+.tran 2n {tstop} 0 100n
 
 .control
 set num_threads=1

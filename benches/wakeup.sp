@@ -28,7 +28,7 @@ Vvdd       vddref   0        {vdd}
 + v(xboard.out3v3)=3.135 v(xboard.out5v0)=4.75
 
 .save v(o3) v(o5) v(pd_s) v(vddref)
-.tran 2n 230u
+.tran 2n 230u 0 100n
 
 .control
 set num_threads=1

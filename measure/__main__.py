@@ -15,11 +15,13 @@ def show(name, value):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m measure regulation|wakeup|quiescent|powerdown FOLDER")
+        raise SystemExit("usage: python3 -m measure regulation|wakeup|quiescent|powerdown|cpu FOLDER")
     bench, folder = argv
     folder = os.path.expandvars(folder)
     table = os.path.join(folder, f"{bench}.txt")
-    if bench == "regulation":
+    if bench == "cpu":
+        figures = {}
+    elif bench == "regulation":
         figures, ioff = benches.regulation(table)
         for label, (low, high) in ioff.items():
             show(f"ioff_{label}_ma", low)

@@ -30,7 +30,8 @@ XMSO   vmax3  sw     out3v3 vmax3  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
 * With no bias current (power-down) the gate rises to near out3v3.
 XMW    vmax3  ibwell sw     vmax3  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=400 nf=40
 + ad=58 as=60.9 pd=411.6 ps=432.2                         ; carries the well charge on the sw edge
-XMWD   ibwell ibwell  out3v3 vmax3  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=10
+XMWD   ibwell ibwell out3v3 vmax3  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=10
 + ad=14.5 as=17.4 pd=102.9 ps=123.48                      ; 1:4 replica of XMW
-Cwwell  ibwell out3v3 20f
+* The cap holds the gate while sw slews, else Cgs carries it up with sw.
+XCW    ibwell out3v3 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1      ; 5 pF, ten times Cgs of XMW
 .ends hebo_power
