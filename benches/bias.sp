@@ -74,8 +74,8 @@ let t_ramp_late = (t_ramp_90 - 12u)*1e6
 let t_ramp_us  = (t_ramp_late + abs(t_ramp_late))/2
 let i_bias_ua  = -ivin_on*1e6
 let i_pd_ua    = abs(ivin_pd + ivh_pd + icons_pd)*1e6
-let isink_vc3_ua  = isink_vc3_ua*1e6
-let isink_vc5_ua  = isink_vc5_ua*1e6
+let isink_vc3_ua  = isink_vc3_a*1e6
+let isink_vc5_ua  = isink_vc5_a*1e6
 let isink_isen_ua = isink_isen_a*1e6
 let isink_zcd3_ua = isink_zcd3_a*1e6
 let isink_zcd5_ua = isink_zcd5_a*1e6
