@@ -66,8 +66,15 @@ let ia1 = i(Va1)
 let ib1 = i(Vb1)
 let ia_90 = 0.9*isink_vc3_a
 let ib_90 = 0.9*iramp_end
-meas tran t_pd_90   when ia1=ia_90 rise=1
-meas tran t_ramp_90 when ib1=ib_90 rise=1
+* A reference that never starts reads as the whole record
+let t_pd_90 = 40u
+let t_ramp_90 = 40u
+if isink_vc3_a > 0.5u
+  meas tran t_pd_90   when ia1=ia_90 rise=1
+end
+if iramp_end > 0.5u
+  meas tran t_ramp_90 when ib1=ib_90 rise=1
+end
 
 let t_start_us = (t_pd_90 - 5.001u)*1e6
 let t_ramp_late = (t_ramp_90 - 12u)*1e6
