@@ -26,9 +26,12 @@ Vref       vref_s   0        1.2
 Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
 Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 
-.ic v(o3)=3.333 v(o5)=5.05 v(xboard.xcap_o3.esr)=3.333 v(xboard.xcap_o5.esr)=5.05
 
 .save i(viin) i(vhold3) i(vhold5)
+* The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
+* powered-down blocks a defined operating point. KLU is not used because it
+* fails the first time step of this circuit where SPARSE does not.
+.option rshunt=1e12
 .option trtol=1
 .tran 5n 100u 0 100n
 

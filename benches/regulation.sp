@@ -24,18 +24,29 @@ Rload3     l3       0        {3.3/iload_3v3}
 Vio5       o5       l5       0
 Rload5     l5       0        {5.0/iload_5v0}
 
+* Outputs precharged by the bench until 1.5 us, because the operating point
+* of the converter with free outputs is its unpowered state
+Spre3      o3       pre3     prectl   0        precharge
+Spre5      o5       pre5     prectl   0        precharge
+Vpre3      pre3     0        3.3
+Vpre5      pre5     0        5.0
+Vprectl    prectl   0        pwl(0 1.8 1.5u 1.8 1.51u 0)
+.model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12
+
 * Reference, clock and wake-up
 Vref       vref_s   0        1.2
 Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
 Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 Vvdd       vddref   0        {vdd}
 
-.ic v(o3)=3.3 v(o5)=5.0 v(xboard.xcap_o3.esr)=3.3 v(xboard.xcap_o5.esr)=5.0
-+ v(xboard.out3v3)=3.3 v(xboard.out5v0)=5.0
 
 .save v(bvin) i(viin) v(o3) v(o5) i(vio3) i(vio5) i(v.xboard.vinductor)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0)
 + v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref)
+* The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
+* powered-down blocks a defined operating point. KLU is not used because it
+* fails the first time step of this circuit where SPARSE does not.
+.option rshunt=1e12
 .tran 2n {tstop} 0 100n
 
 .control

@@ -89,11 +89,14 @@ let swwell = v(sw) - v(vmax3)
 let gp5on = v(out5v0) - 1.0 - v(gp5v0)
 let gp3on = v(out3v3) - 1.0 - v(gp3v3)
 * The current is read as MN's gate falls through 0.7 V, since the winding
-* capacitance adds a spike to the inductor current at every sw edge.
+* capacitance adds a spike to the inductor current at every sw edge. The
+* turn-off is timed from the ZCD's off output, because the undamped package
+* rings the PMOS gate through its threshold just after turn-on.
 meas tran tgn5 when v(gn)=0.7 fall=1 from=0.15u
 meas tran ipk5 find il at=tgn5
 meas tran tp5 when gp5on=0 rise=1 from=$&tgn5
-meas tran toff5 when gp5on=0 fall=1 from=$&tp5
+meas tran tin5 when v(off5v0)=2.5 rise=1 from=$&tp5
+meas tran toff5 when gp5on=0 fall=1 from=$&tin5
 meas tran ioff5 find il at=toff5
 meas tran swwell5 max swwell from=0.15u to=1.4u
 meas tran qj3_5 integ i(vemit3) from=0.15u to=1.4u
@@ -104,7 +107,8 @@ meas tran qj3_5 integ i(vemit3) from=0.15u to=1.4u
 meas tran tgn3 when v(gn)=0.7 fall=1 from=1.45u
 meas tran ipk3 find il at=tgn3
 meas tran tp3 when gp3on=0 rise=1 from=$&tgn3
-meas tran toff3 when gp3on=0 fall=1 from=$&tp3
+meas tran tin3 when v(off3v3)=2.5 rise=1 from=$&tp3
+meas tran toff3 when gp3on=0 fall=1 from=$&tin3
 meas tran ioff3 find il at=toff3
 meas tran swwell3 max swwell from=1.45u to=3u
 meas tran qj3_3 integ i(vemit3) from=1.45u to=3u
@@ -132,6 +136,10 @@ echo "dead_5v0_ns = $&dead_5v0_ns"
 echo "dead_3v3_ns = $&dead_3v3_ns"
 echo "ioff_5v0_ma = $&ioff_5v0_ma"
 echo "ioff_3v3_ma = $&ioff_3v3_ma"
+let mp_off_5v0_ns = 1e9*(toff5 - tin5)
+let mp_off_3v3_ns = 1e9*(toff3 - tin3)
+echo "mp_off_5v0_ns = $&mp_off_5v0_ns"
+echo "mp_off_3v3_ns = $&mp_off_3v3_ns"
 shell sed -n -e "s/^Total.analysis.time.*=/cpu_s @/p" cpu_single_pulse.txt | sed -e "s/@/=/"
 .endc
 .end

@@ -19,30 +19,29 @@ Vout3v3 out3v3  0  3.3
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* The trim logic is held in reset (code 8) while the untrimmed trip points are
-* ramped, then released at 34 us. Its search ends near 68 us, after which the
-* trimmed trip points are ramped. Every ramp falls at 10 mV/us, slow enough
-* that the comparator delay moves the reading by less than 0.1 mV.
-.param ramp = 10e3
-Vbpd    bpd_s   0  pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+* The trim logic leaves reset at 1 us and holds the mid code until cal rises
+* near 19 us, so the untrimmed trip points are ramped at 20 mV/us in between.
+* The search ends near 35 us, after which the trimmed trip points are ramped
+* at 10 mV/us, where the comparator delay moves the reading by under 0.2 mV.
+Vbpd    bpd_s   0  pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 Rbpd    bpd_s   bpd 50
-Vlpd    lpd_s   0  pwl(0 {vdd} 34u {vdd} 34.002u 0)
+Vlpd    lpd_s   0  pwl(0 {vdd} 1u {vdd} 1.002u 0)
 Rlpd    lpd_s   lpd 50
 Vclk    clk_s   0  pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 Rclk    clk_s   clk 50
 
 Vsw     sw      0  pwl(0 {vdd}
-+ 11u {vdd}   11.1u 5.05   12u 5.05  {12u+0.1/ramp} 4.95
-+ 22.1u 4.95  22.2u 3.35   23u 3.35  {23u+0.1/ramp} 3.25
-+ 33.1u 3.25  33.2u {vdd}
-+ 69u {vdd}   69.1u 5.04   70u 5.04  {70u+0.08/ramp} 4.96
-+ 78.1u 4.96  78.2u 3.34   79u 3.34  {79u+0.08/ramp} 3.26)
++ 4.4u {vdd}  4.5u 5.04   5u 5.04    9u 4.96
++ 9.1u 4.96   9.2u 3.34   10u 3.34   14u 3.26
++ 14.1u 3.26  14.2u {vdd}
++ 35.5u {vdd} 35.6u 5.025 36u 5.025  41u 4.975
++ 41.1u 4.975 41.2u 3.325 42u 3.325  47u 3.275)
 
 * zen3v3 is off while sw sits near 5.0 V, as in a 5.0 V release
-Vzen5   zen5v0  0  pwl(0 0 10u 0 10.002u {vdd})
-Vzen3   zen3v3  0  pwl(0 0 22.1u 0 22.102u {vdd} 33.1u {vdd} 33.102u 0 78.1u 0 78.102u {vdd})
-Vset5   set5v0  0  pwl(0 0 11.5u 0 11.502u 5 22.1u 5 22.102u 0 69.5u 0 69.502u 5 78.1u 5 78.102u 0)
-Vset3   set3v3  0  pwl(0 0 22.5u 0 22.502u 5 33.1u 5 33.102u 0 78.5u 0 78.502u 5)
+Vzen5   zen5v0  0  pwl(0 0 4u 0 4.002u {vdd})
+Vzen3   zen3v3  0  pwl(0 0 9.1u 0 9.102u {vdd} 14.1u {vdd} 14.102u 0 41.1u 0 41.102u {vdd})
+Vset5   set5v0  0  pwl(0 0 4.7u 0 4.702u 5 9.1u 5 9.102u 0 35.8u 0 35.802u 5 41.1u 5 41.102u 0)
+Vset3   set3v3  0  pwl(0 0 9.5u 0 9.502u 5 14.1u 5 14.102u 0 41.5u 0 41.502u 5)
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -60,15 +59,16 @@ Vbisen vin ibisen 0
 
 .control
 set num_threads=1
-save sw cmp3v3 cmp5v0 cal ready off3v3 off5v0 t33 t32 t31 t30 t53 t52 t51 t50
-tran 10n 87u
+save vin sw cmp3v3 cmp5v0 cal ready off3v3 off5v0 t33 t32 t31 t30 t53 t52 t51 t50
+tran 20n 47.5u
 
 * Trip points
-let half = vdd/2
-meas tran sw_off5v0  find v(sw) when v(cmp5v0)=half fall=1 td=12u
-meas tran sw_off3v3  find v(sw) when v(cmp3v3)=half fall=1 td=23u
-meas tran sw_trip5v0 find v(sw) when v(cmp5v0)=half fall=1 td=70u
-meas tran sw_trip3v3 find v(sw) when v(cmp3v3)=half fall=1 td=79u
+meas tran vin_level find v(vin) at=1u
+let half = vin_level/2
+meas tran sw_off5v0  find v(sw) when v(cmp5v0)=half fall=1 td=5u
+meas tran sw_off3v3  find v(sw) when v(cmp3v3)=half fall=1 td=10u
+meas tran sw_trip5v0 find v(sw) when v(cmp5v0)=half fall=1 td=36u
+meas tran sw_trip3v3 find v(sw) when v(cmp3v3)=half fall=1 td=42u
 meas tran t_ready    when v(ready)=half rise=1
 let offset_5v0_mv = (sw_off5v0 - 5.0)*1000
 let offset_3v3_mv = (sw_off3v3 - 3.3)*1000
@@ -77,23 +77,23 @@ let trip_3v3_mv   = (sw_trip3v3 - 3.3)*1000
 let t_ready_us    = t_ready*1e6
 
 * Codes left by the search
-meas tran b33 find v(t33) at=86u
-meas tran b32 find v(t32) at=86u
-meas tran b31 find v(t31) at=86u
-meas tran b30 find v(t30) at=86u
-meas tran b53 find v(t53) at=86u
-meas tran b52 find v(t52) at=86u
-meas tran b51 find v(t51) at=86u
-meas tran b50 find v(t50) at=86u
-let code_3v3 = 8*(b33 > half) + 4*(b32 > half) + 2*(b31 > half) + (b30 > half)
-let code_5v0 = 8*(b53 > half) + 4*(b52 > half) + 2*(b51 > half) + (b50 > half)
+meas tran b33 find v(t33) at=47u
+meas tran b32 find v(t32) at=47u
+meas tran b31 find v(t31) at=47u
+meas tran b30 find v(t30) at=47u
+meas tran b53 find v(t53) at=47u
+meas tran b52 find v(t52) at=47u
+meas tran b51 find v(t51) at=47u
+meas tran b50 find v(t50) at=47u
+let code_3v3 = 8*(b33 gt half) + 4*(b32 gt half) + 2*(b31 gt half) + (b30 gt half)
+let code_5v0 = 8*(b53 gt half) + 4*(b52 gt half) + 2*(b51 gt half) + (b50 gt half)
 
 * The latch must have fired at each trimmed trip
-meas tran off5v0_end find v(off5v0) at=78u
-meas tran off3v3_end find v(off3v3) at=86u
+meas tran off5v0_end find v(off5v0) at=41u
+meas tran off3v3_end find v(off3v3) at=47u
 
 print offset_5v0_mv offset_3v3_mv trip_5v0_mv trip_3v3_mv
 print code_5v0 code_3v3 t_ready_us off5v0_end off3v3_end
-rusage cputime
+rusage time
 .endc
 .end

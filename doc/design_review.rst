@@ -130,3 +130,46 @@ The table below lists the findings of the first review.
      - minor
      - A third switch feeds the sw-side input from the output in cal.
      - Bench zcd_trim.
+
+3. Second review
+================
+
+A second reading of the plan and the specification found the cases below.
+They are worked through on transistors where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - pd rising in the middle of a pulse forces the switches off with up to
+       100 mA in the inductor, which then flows through MP5's junction
+       (mostly into the substrate). The sequencer is not reset, so when pd
+       falls MN can be left on with unpowered bias and sensing.
+     - serious
+     - pd blocks new pulses, the pulse in progress finishes, and only then
+       are the analog blocks and the trim logic powered down (pdi = pd and
+       idle in hebo_ctrl). The sequencer stays idle until ready.
+     - CASE16_COVER
+   * - 17
+     - After a long sleep with load, out5v0 decays to about vin - 0.6 V. The
+       MN driver, supplied from out5v0, then gives MN about 1.2 V of gate
+       drive, the peak current is never reached, and without a charge
+       timeout no release follows.
+     - serious
+     - CASE17_FIX
+     - CASE17_COVER
+   * - 18
+     - A signed sum of supply currents in power-down lets high-side leakage
+       that leaves the held outputs and returns into vin cancel against the
+       rest of the quiescent draw.
+     - moderate
+     - ipd_ua is the sum of the currents drawn from each source, a current
+       returned to a source counting as zero, and all three are printed.
+     - measure/supply.py and its test with one negative current; row
+       powerdown_current.

@@ -2,7 +2,7 @@
 * trim_rtl.spice  trim logic as RTL in d_cosim with kit buffers
 * ------------------------------------------------------------------------------
 * The Icarus image is built from rtl/ into build/hebo_trim.vvp. Its path is
-* relative to the run folder (build/signoff/CONFIG/spec/BENCH/RUN) because
+* relative to the run folder (build/signoff/OUT/spec/BENCH/RUN) because
 * ngspice lowercases the model line, which breaks an absolute path that holds
 * a capital letter.
 
@@ -50,7 +50,7 @@ Xb50    t50_a   vss vss vin vin trim5v0_0  sky130_fd_sc_hd__buf_2
 * 1.8 V drive level suits every supply corner because the output buffers
 * restore the vin rail.
 .model trim_adc  adc_bridge (in_low=0.6 in_high=1.0 rise_delay=10p fall_delay=10p)
-.model trim_vvp  d_cosim    (simulation="ivlng" sim_args=["../../../../../build/hebo_trim.vvp"]
+.model trim_vvp  d_cosim    (simulation="ivlng" sim_args=["../../../../../../build/hebo_trim.vvp"]
 +                            delay=0.3n)
 .model trim_dac  dac_bridge (out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)
 

@@ -25,7 +25,10 @@ Xactb     act vss vss vin vin actb sky130_fd_sc_hd__inv_2
 * ------------------------------------------------------------------------------
 Xchgend   ipk tmoc vss vss vin vin chgend sky130_fd_sc_hd__or2_1
 Xse       act chgend vss vss vin vin eset sky130_fd_sc_hd__and2_1
-Xe        actb eqb vss vss vin vin e sky130_fd_sc_hd__nor2_1
+* The latch is cleared from actqb, which rises only once the active latch
+* has flipped. A short end pulse then either ends the pulse or leaves it
+* alone, and never restarts the charge inside the release.
+Xe        actqb eqb vss vss vin vin e sky130_fd_sc_hd__nor2_1
 Xeq       eset e vss vss vin vin eqb sky130_fd_sc_hd__nor2_1
 Xeb       e vss vss vin vin eb sky130_fd_sc_hd__inv_1
 
@@ -37,8 +40,7 @@ Xeb       e vss vss vin vin eb sky130_fd_sc_hd__inv_1
 Xlastb    last3 vss vss vin vin last3b sky130_fd_sc_hd__inv_1
 Xc1       sag3v3 last3b vss vss vin vin c1 sky130_fd_sc_hd__nand2_1
 Xchoice   sag5v0 c1 vss vss vin vin choice sky130_fd_sc_hd__and2_1
-Xsel      choice actb vss vss vin vin sel sky130_fd_sc_hd__dlxtp_1
-Xselb     sel vss vss vin vin selb sky130_fd_sc_hd__inv_1
+Xsel      choice actb vss vss vin vin sel selb sky130_fd_sc_hd__dlxbp_1
 Xlast     act selb vss vss vin vin last3 sky130_fd_sc_hd__dfxtp_1
 
 * ------------------------------------------------------------------------------

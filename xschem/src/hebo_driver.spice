@@ -10,8 +10,8 @@ XMNlsi  lsb     lson    vss     vss     sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 
 XMPlsi  lsb     lson    vin     vin     sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNlsa  lshb    lson    vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overcomes the latch at 1.62 V input
 XMNlsb  lsh     lsb     vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPlsa  lshb    lsh     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPlsb  lsh     lshb    out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPlsa  lshb    lsh     vgd     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPlsb  lsh     lshb    vgd     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNr5i  r5b     rel5v0  vss     vss     sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPr5i  r5b     rel5v0  vin     vin     sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNr5a  r5hb    rel5v0  vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overcomes the latch at 1.62 V input
@@ -24,6 +24,18 @@ XMNr3a  r3hb    rel3v3  vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 n
 XMNr3b  r3h     r3b     vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPr3a  r3hb    r3h     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPr3b  r3h     r3hb    out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* MN gate supply
+* ------------------------------------------------------------------------------
+* vgd follows out5v0 once out5v0 is a PMOS threshold above vin. Below that,
+* as after a long sleep under load, warm is pulled low during the charge and
+* vgd is taken from vin, so MN still gets the full vin gate drive.
+XMPwarm warm    vin     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on above vin + |Vtp|, near 2.8 V
+XMNwarm warm    lson    vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 5 uA, only while lson is high
+XMPgd5  vgd     vin     out5v0  vgd     sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 ; twice the MN pull-up
+XMPgdv  vgd     warm    vin     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+Cwvgd   vgd     vss     0.3p
 
 * ------------------------------------------------------------------------------
 * MN gate below threshold
@@ -117,9 +129,9 @@ XMPgnba gnb     lsh     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 n
 XMPgnbb gnb     pon5b   out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPgnbc gnb     pon3b   out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNgn1  gn1     gnb     vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPgn1  gn1     gnb     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPgn1  gn1     gnb     vgd     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNgn2  gn2     gn1     vss     vss     sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XMPgn2  gn2     gn1     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMPgn2  gn2     gn1     vgd     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMNgn   gn      gn2     pgnd    pgnd    sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 5 pF gate
-XMPgn   gn      gn2     out5v0  out5v0  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XMPgn   gn      gn2     vgd     vgd     sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 .ends hebo_driver

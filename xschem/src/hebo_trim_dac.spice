@@ -20,14 +20,27 @@ XMIPC     calb    cal     vin     vin   sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* 7 units in parallel take the comparator's reference current
-XMREF0    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit, 0.14 uA, 3 % sigma
+* 20 units in parallel take the comparator's reference current
+XMREF0    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit, 0.1 uA, 3 % sigma
 XMREF1    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF2    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF3    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF4    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF5    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF6    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF8    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF9    ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF10   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF11   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF12   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF13   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF14   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF15   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF16   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF17   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF18   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF19   ibias   ibias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Unit sources

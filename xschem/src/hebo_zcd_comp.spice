@@ -34,7 +34,8 @@ XMR       ib      ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=
 XMRN      vbn     ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA into the nmos reference
 XMBN      vbn     vbn     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nmos reference at 2 uA
 XMBOFF    vbn     onb     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the sinks off when disabled
-XMRD      idac    ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA to the trim dac, same size as the diode
+XMRD1     idac    ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA to the trim dac in two diode copies
+XMRD2     idac    ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Input switches
@@ -46,10 +47,11 @@ XMSCAL    insw    calb    outp    vh    sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 n
 * ------------------------------------------------------------------------------
 * Common-gate stage
 * ------------------------------------------------------------------------------
-XMGB      vg      vg      outp    vh    sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half the pair, 8 uA
+* The wells sit on outp, so both detectors see the same thresholds and trim step.
+XMGB      vg      vg      outp    outp  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; half the pair, 8 uA
 XMGS      vg      vbn     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 uA
-XMIR      trimr   vg      inout   vh    sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 16 uA, sigma(dVth) 3.5 mV over 24 um2
-XMIS      trims   vg      insw    vh    sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matched to MIR
+XMIR      trimr   vg      inout   outp  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 16 uA, sigma(dVth) 2.7 mV over 40 um2, L=2 keeps the two outputs within 16 % in step
+XMIS      trims   vg      insw    outp  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to MIR
 XMLR      trimr   trimr   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gain about 2, node near 1.1 V for the dac
 XMLS      trims   trims   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to MLR
 
@@ -65,7 +67,7 @@ XMDR      dr      dr      vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=
 * ------------------------------------------------------------------------------
 * Third stage
 * ------------------------------------------------------------------------------
-XMT3      tail3   ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
+XMT3      tail3   ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 20 uA, sets the slew of the high-gain node
 XMCS      dm      ds      tail3   vh    sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, its offset is divided by 8
 XMCR      e       dr      tail3   vh    sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to MCS
 XMMA      dm      dm      vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
@@ -76,6 +78,9 @@ XMMB      e       dm      vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=
 * ------------------------------------------------------------------------------
 XM4N      f       e       vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; trips near 0.95 V on e
 XM4P      f       ib      vhe     vh    sky130_fd_pr__pfet_g5v0d10v5 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
+* vhe floats near 3 V when the header is off, so f is held low to keep
+* the following inverter out of crowbar current.
+XM4OFF    f       onb     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN      fb      f       vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP      fb      f       vh      vh    sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cmp = not fb and on

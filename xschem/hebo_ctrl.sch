@@ -1,0 +1,230 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hebo_ctrl.sch  asynchronous pulse sequencer} 0 -260 0 0 0.6 0.6 {}
+T {Devices placed from a SPICE draft by tools/spice2sch.py} 0 -200 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=ready}
+C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=pd}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=sag3v3}
+C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=sag5v0}
+C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=ipk}
+C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=done3v3}
+C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=done5v0}
+C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=lson}
+C {devices/iopin.sym} -200 400 0 0 {name=p11 lab=isen}
+C {devices/iopin.sym} -200 440 0 0 {name=p12 lab=zen3v3}
+C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=zen5v0}
+C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=rel3v3}
+C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=rel5v0}
+C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=pdi}
+C {sky130_stdcells/or2_1.sym} 200 0 0 0 {name=Xsag prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=sag3v3}
+C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=sag5v0}
+C {devices/lab_pin.sym} 260 0 0 0 {name=l0_X lab=sagany}
+C {sky130_stdcells/nor3_1.sym} 620 0 0 0 {name=Xquiet prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 -40 0 1 {name=l1_A lab=pd}
+C {devices/lab_pin.sym} 560 0 0 1 {name=l1_B lab=done3v3}
+C {devices/lab_pin.sym} 560 40 0 1 {name=l1_C lab=done5v0}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l1_Y lab=quiet}
+C {sky130_stdcells/and4_1.sym} 1040 0 0 0 {name=Xstart prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 -60 0 1 {name=l2_A lab=ready}
+C {devices/lab_pin.sym} 980 -20 0 1 {name=l2_B lab=actb}
+C {devices/lab_pin.sym} 980 20 0 1 {name=l2_C lab=sagany}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l2_D lab=quiet}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l2_X lab=start}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1460 0 0 0 {name=Xstartd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l3_A lab=start}
+C {devices/lab_pin.sym} 1500 0 0 0 {name=l3_X lab=startd}
+C {sky130_stdcells/inv_1.sym} 1880 0 0 0 {name=Xreadyb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1840 0 0 1 {name=l4_A lab=ready}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l4_Y lab=readyb}
+C {sky130_stdcells/nor3_1.sym} 2300 0 0 0 {name=Xact prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2240 -40 0 1 {name=l5_A lab=readyb}
+C {devices/lab_pin.sym} 2240 0 0 1 {name=l5_B lab=endrel}
+C {devices/lab_pin.sym} 2240 40 0 1 {name=l5_C lab=actqb}
+C {devices/lab_pin.sym} 2360 0 0 0 {name=l5_Y lab=act}
+C {sky130_stdcells/nor2_1.sym} 200 160 0 0 {name=Xactq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 140 0 1 {name=l6_A lab=startd}
+C {devices/lab_pin.sym} 140 180 0 1 {name=l6_B lab=act}
+C {devices/lab_pin.sym} 260 160 0 0 {name=l6_Y lab=actqb}
+C {sky130_stdcells/inv_2.sym} 620 160 0 0 {name=Xactb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 160 0 1 {name=l7_A lab=act}
+C {devices/lab_pin.sym} 660 160 0 0 {name=l7_Y lab=actb}
+C {sky130_stdcells/or2_1.sym} 1040 160 0 0 {name=Xchgend prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 140 0 1 {name=l8_A lab=ipk}
+C {devices/lab_pin.sym} 980 180 0 1 {name=l8_B lab=tmoc}
+C {devices/lab_pin.sym} 1100 160 0 0 {name=l8_X lab=chgend}
+C {sky130_stdcells/and2_1.sym} 1460 160 0 0 {name=Xse prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 140 0 1 {name=l9_A lab=act}
+C {devices/lab_pin.sym} 1400 180 0 1 {name=l9_B lab=chgend}
+C {devices/lab_pin.sym} 1520 160 0 0 {name=l9_X lab=eset}
+C {sky130_stdcells/nor2_1.sym} 1880 160 0 0 {name=Xe prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 140 0 1 {name=l10_A lab=actqb}
+C {devices/lab_pin.sym} 1820 180 0 1 {name=l10_B lab=eqb}
+C {devices/lab_pin.sym} 1940 160 0 0 {name=l10_Y lab=e}
+C {sky130_stdcells/nor2_1.sym} 2300 160 0 0 {name=Xeq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2240 140 0 1 {name=l11_A lab=eset}
+C {devices/lab_pin.sym} 2240 180 0 1 {name=l11_B lab=e}
+C {devices/lab_pin.sym} 2360 160 0 0 {name=l11_Y lab=eqb}
+C {sky130_stdcells/inv_1.sym} 200 320 0 0 {name=Xeb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 320 0 1 {name=l12_A lab=e}
+C {devices/lab_pin.sym} 240 320 0 0 {name=l12_Y lab=eb}
+C {sky130_stdcells/inv_1.sym} 620 320 0 0 {name=Xlastb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 320 0 1 {name=l13_A lab=last3}
+C {devices/lab_pin.sym} 660 320 0 0 {name=l13_Y lab=last3b}
+C {sky130_stdcells/nand2_1.sym} 1040 320 0 0 {name=Xc1 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 300 0 1 {name=l14_A lab=sag3v3}
+C {devices/lab_pin.sym} 980 340 0 1 {name=l14_B lab=last3b}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l14_Y lab=c1}
+C {sky130_stdcells/and2_1.sym} 1460 320 0 0 {name=Xchoice prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 300 0 1 {name=l15_A lab=sag5v0}
+C {devices/lab_pin.sym} 1400 340 0 1 {name=l15_B lab=c1}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l15_X lab=choice}
+C {sky130_stdcells/dlxbp_1.sym} 1880 320 0 0 {name=Xsel prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1790 310 0 1 {name=l16_D lab=choice}
+C {devices/lab_pin.sym} 1790 330 0 1 {name=l16_GATE lab=actb}
+C {devices/lab_pin.sym} 1970 310 0 0 {name=l16_Q lab=sel}
+C {devices/lab_pin.sym} 1970 330 0 0 {name=l16_Q_N lab=selb}
+C {sky130_stdcells/dfxtp_1.sym} 2300 320 0 0 {name=Xlast prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2210 310 0 1 {name=l17_CLK lab=act}
+C {devices/lab_pin.sym} 2210 330 0 1 {name=l17_D lab=selb}
+C {devices/lab_pin.sym} 2390 310 0 0 {name=l17_Q lab=last3}
+C {sky130_stdcells/and2_1.sym} 200 480 0 0 {name=Xlson prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 460 0 1 {name=l18_A lab=act}
+C {devices/lab_pin.sym} 140 500 0 1 {name=l18_B lab=eb}
+C {devices/lab_pin.sym} 260 480 0 0 {name=l18_X lab=lson}
+C {sky130_stdcells/and2_1.sym} 620 480 0 0 {name=Xisen prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 460 0 1 {name=l19_A lab=act}
+C {devices/lab_pin.sym} 560 500 0 1 {name=l19_B lab=eb}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l19_X lab=isen}
+C {sky130_stdcells/and2_1.sym} 1040 480 0 0 {name=Xzen5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 460 0 1 {name=l20_A lab=act}
+C {devices/lab_pin.sym} 980 500 0 1 {name=l20_B lab=sel}
+C {devices/lab_pin.sym} 1100 480 0 0 {name=l20_X lab=zen5v0}
+C {sky130_stdcells/and2_1.sym} 1460 480 0 0 {name=Xzen3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 460 0 1 {name=l21_A lab=act}
+C {devices/lab_pin.sym} 1400 500 0 1 {name=l21_B lab=selb}
+C {devices/lab_pin.sym} 1520 480 0 0 {name=l21_X lab=zen3v3}
+C {sky130_stdcells/or2_1.sym} 1880 480 0 0 {name=Xrelq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 460 0 1 {name=l22_A lab=lson}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l22_B lab=e}
+C {devices/lab_pin.sym} 1940 480 0 0 {name=l22_X lab=relq}
+C {sky130_stdcells/and3_1.sym} 2300 480 0 0 {name=Xrel5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2240 440 0 1 {name=l23_A lab=act}
+C {devices/lab_pin.sym} 2240 480 0 1 {name=l23_B lab=sel}
+C {devices/lab_pin.sym} 2240 520 0 1 {name=l23_C lab=relq}
+C {devices/lab_pin.sym} 2360 480 0 0 {name=l23_X lab=rel5v0}
+C {sky130_stdcells/and3_1.sym} 200 640 0 0 {name=Xrel3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 600 0 1 {name=l24_A lab=act}
+C {devices/lab_pin.sym} 140 640 0 1 {name=l24_B lab=selb}
+C {devices/lab_pin.sym} 140 680 0 1 {name=l24_C lab=relq}
+C {devices/lab_pin.sym} 260 640 0 0 {name=l24_X lab=rel3v3}
+C {sky130_stdcells/and2_1.sym} 620 640 0 0 {name=Xpdi prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 620 0 1 {name=l25_A lab=pd}
+C {devices/lab_pin.sym} 560 660 0 1 {name=l25_B lab=actb}
+C {devices/lab_pin.sym} 680 640 0 0 {name=l25_X lab=pdi}
+C {sky130_stdcells/and2_1.sym} 1040 640 0 0 {name=Xrelph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 620 0 1 {name=l26_A lab=act}
+C {devices/lab_pin.sym} 980 660 0 1 {name=l26_B lab=e}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=l26_X lab=relph}
+C {sky130_stdcells/and2_1.sym} 1460 640 0 0 {name=Xrel5ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 620 0 1 {name=l27_A lab=relph}
+C {devices/lab_pin.sym} 1400 660 0 1 {name=l27_B lab=sel}
+C {devices/lab_pin.sym} 1520 640 0 0 {name=l27_X lab=rel5ph}
+C {sky130_stdcells/and2_1.sym} 1880 640 0 0 {name=Xrel3ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l28_A lab=relph}
+C {devices/lab_pin.sym} 1820 660 0 1 {name=l28_B lab=selb}
+C {devices/lab_pin.sym} 1940 640 0 0 {name=l28_X lab=rel3ph}
+C {sky130_stdcells/or4_1.sym} 2300 640 0 0 {name=Xendany prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2240 580 0 1 {name=l29_A lab=done3v3}
+C {devices/lab_pin.sym} 2240 620 0 1 {name=l29_B lab=done5v0}
+C {devices/lab_pin.sym} 2240 660 0 1 {name=l29_C lab=tmo5}
+C {devices/lab_pin.sym} 2240 700 0 1 {name=l29_D lab=tmo3}
+C {devices/lab_pin.sym} 2360 640 0 0 {name=l29_X lab=endany}
+C {sky130_stdcells/and2_1.sym} 200 800 0 0 {name=Xendrel prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 780 0 1 {name=l30_A lab=e}
+C {devices/lab_pin.sym} 140 820 0 1 {name=l30_B lab=endany}
+C {devices/lab_pin.sym} 260 800 0 0 {name=l30_X lab=endrel}
+C {sky130_stdcells/inv_1.sym} 620 800 0 0 {name=Xtci prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 800 0 1 {name=l31_A lab=lson}
+C {devices/lab_pin.sym} 660 800 0 0 {name=l31_Y lab=tcb}
+C {sky130_stdcells/inv_1.sym} 1040 800 0 0 {name=Xtcd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1000 800 0 1 {name=l32_A lab=tcb}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l32_Y lab=tcd}
+C {sky130_fd_pr/res_high_po.sym} 1460 800 0 0 {name=Rtc spiceprefix=X model=res_high_po W=0.35 L=740 mult=1}
+C {devices/lab_pin.sym} 1460 830 0 0 {name=l33_M lab=tcd}
+C {devices/lab_pin.sym} 1460 770 0 0 {name=l33_P lab=tcc}
+C {devices/lab_pin.sym} 1440 800 0 1 {name=l33_B lab=vss}
+T {charge timeout near 1 us} 1530 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 800 0 0 {name=Ctc spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 1880 770 0 0 {name=l34_c0 lab=tcc}
+C {devices/lab_pin.sym} 1880 830 0 0 {name=l34_c1 lab=vss}
+T {2 pF} 1950 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=MNtc spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 2320 770 0 0 {name=l35_D lab=tcc}
+C {devices/lab_pin.sym} 2280 800 0 1 {name=l35_G lab=tcb}
+C {devices/lab_pin.sym} 2320 830 0 0 {name=l35_S lab=vss}
+C {devices/lab_pin.sym} 2320 800 0 0 {name=l35_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 200 960 0 0 {name=Xtco prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 960 0 1 {name=l36_A lab=tcc}
+C {devices/lab_pin.sym} 240 960 0 0 {name=l36_Y lab=tcq}
+C {sky130_stdcells/inv_1.sym} 620 960 0 0 {name=Xtcp prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 960 0 1 {name=l37_A lab=tcq}
+C {devices/lab_pin.sym} 660 960 0 0 {name=l37_Y lab=tmoc}
+C {sky130_stdcells/inv_1.sym} 1040 960 0 0 {name=Xt5i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1000 960 0 1 {name=l38_A lab=rel5ph}
+C {devices/lab_pin.sym} 1080 960 0 0 {name=l38_Y lab=t5b}
+C {sky130_stdcells/inv_1.sym} 1460 960 0 0 {name=Xt5d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1420 960 0 1 {name=l39_A lab=t5b}
+C {devices/lab_pin.sym} 1500 960 0 0 {name=l39_Y lab=t5d}
+C {sky130_fd_pr/res_high_po.sym} 1880 960 0 0 {name=Rt5 spiceprefix=X model=res_high_po W=0.35 L=225 mult=1}
+C {devices/lab_pin.sym} 1880 990 0 0 {name=l40_M lab=t5d}
+C {devices/lab_pin.sym} 1880 930 0 0 {name=l40_P lab=t5c}
+C {devices/lab_pin.sym} 1860 960 0 1 {name=l40_B lab=vss}
+T {300 ns release timeout} 1950 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 960 0 0 {name=Ct5 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l41_c0 lab=t5c}
+C {devices/lab_pin.sym} 2300 990 0 0 {name=l41_c1 lab=vss}
+T {2 pF} 2370 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1120 0 0 {name=MNt5 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 220 1090 0 0 {name=l42_D lab=t5c}
+C {devices/lab_pin.sym} 180 1120 0 1 {name=l42_G lab=t5b}
+C {devices/lab_pin.sym} 220 1150 0 0 {name=l42_S lab=vss}
+C {devices/lab_pin.sym} 220 1120 0 0 {name=l42_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 620 1120 0 0 {name=Xt5o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 1120 0 1 {name=l43_A lab=t5c}
+C {devices/lab_pin.sym} 660 1120 0 0 {name=l43_Y lab=t5q}
+C {sky130_stdcells/inv_1.sym} 1040 1120 0 0 {name=Xt5p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1000 1120 0 1 {name=l44_A lab=t5q}
+C {devices/lab_pin.sym} 1080 1120 0 0 {name=l44_Y lab=tmo5}
+C {sky130_stdcells/inv_1.sym} 1460 1120 0 0 {name=Xt3i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1420 1120 0 1 {name=l45_A lab=rel3ph}
+C {devices/lab_pin.sym} 1500 1120 0 0 {name=l45_Y lab=t3b}
+C {sky130_stdcells/inv_1.sym} 1880 1120 0 0 {name=Xt3d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1840 1120 0 1 {name=l46_A lab=t3b}
+C {devices/lab_pin.sym} 1920 1120 0 0 {name=l46_Y lab=t3d}
+C {sky130_fd_pr/res_high_po.sym} 2300 1120 0 0 {name=Rt3 spiceprefix=X model=res_high_po W=0.35 L=520 mult=1}
+C {devices/lab_pin.sym} 2300 1150 0 0 {name=l47_M lab=t3d}
+C {devices/lab_pin.sym} 2300 1090 0 0 {name=l47_P lab=t3c}
+C {devices/lab_pin.sym} 2280 1120 0 1 {name=l47_B lab=vss}
+T {700 ns release timeout} 2370 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1280 0 0 {name=Ct3 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=l48_c0 lab=t3c}
+C {devices/lab_pin.sym} 200 1310 0 0 {name=l48_c1 lab=vss}
+T {2 pF} 270 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1280 0 0 {name=MNt3 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 640 1250 0 0 {name=l49_D lab=t3c}
+C {devices/lab_pin.sym} 600 1280 0 1 {name=l49_G lab=t3b}
+C {devices/lab_pin.sym} 640 1310 0 0 {name=l49_S lab=vss}
+C {devices/lab_pin.sym} 640 1280 0 0 {name=l49_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 1040 1280 0 0 {name=Xt3o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1000 1280 0 1 {name=l50_A lab=t3c}
+C {devices/lab_pin.sym} 1080 1280 0 0 {name=l50_Y lab=t3q}
+C {sky130_stdcells/inv_1.sym} 1460 1280 0 0 {name=Xt3p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1420 1280 0 1 {name=l51_A lab=t3q}
+C {devices/lab_pin.sym} 1500 1280 0 0 {name=l51_Y lab=tmo3}
