@@ -33,7 +33,7 @@ Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 * fails the first time step of this circuit where SPARSE does not.
 .option rshunt=1e12
 .option trtol=1
-.tran 5n 100u 0 100n
+.tran 5n 60u 0 100n
 
 .control
 set num_threads=1

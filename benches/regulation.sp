@@ -9,9 +9,10 @@
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/netlist/hebo_top.spice
 
-* A window of two burst cycles takes about 1 ms where an output has 100 uA
+* The window after the trim holds two burst cycles of each output: about
+* 40 us a cycle at 1 mA and 400 us where an output carries 100 uA
 .param light = {min(iload_3v3, iload_5v0) < 0.5m}
-.param tstop = {light ? 1.1m : 0.36m}
+.param tstop = {light ? 1.1m : 150u}
 
 * Supply, sensed into the board
 Xsupply    vs       hebo_vin_source

@@ -112,7 +112,7 @@ def wakeup(path, band_pct=3.0, hold=20e-6):
 # Supply current
 # ------------------------------------------------------------------------------
 
-QUIESCENT_START = 60e-6
+QUIESCENT_START = 45e-6
 POWERDOWN_START = 20e-6
 
 

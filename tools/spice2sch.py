@@ -76,11 +76,10 @@ def parse(path):
 # ------------------------------------------------------------------------------
 
 def symbol_pins(symbol_path):
+    """Pins of a symbol as (name, x, y); an attribute block may span lines."""
+    text = open(symbol_path, encoding="utf-8").read()
     pins = []
-    for line in open(symbol_path, encoding="utf-8"):
-        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}", line)
-        if not match:
-            continue
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", text, re.M):
         x = (float(match.group(1)) + float(match.group(3))) / 2
         y = (float(match.group(2)) + float(match.group(4))) / 2
         pin = re.search(r"name=(\S+)", match.group(5)).group(1)
@@ -230,9 +229,13 @@ def write_schematic(draft, out):
         x0 = 200 + (index % COLUMNS) * COLUMN_PITCH
         y0 = (index // COLUMNS) * ROW_PITCH
         lines.append(f"C {{{symbol}}} {x0} {y0} 0 0 {attributes(attrs)}")
-        for pin, px, py in symbol_pins(symbol_file(symbol)):
+        placed = symbol_pins(symbol_file(symbol))
+        unplaced = set(pins) - {pin for pin, _, _ in placed}
+        if unplaced:
+            raise SystemExit(f"{words[0]}: pins {sorted(unplaced)} not found on {symbol}")
+        for pin, px, py in placed:
             if pin not in pins:
-                continue
+                raise SystemExit(f"{words[0]}: pin {pin} of {symbol} has no net")
             flip = 1 if px < 0 else 0
             lines.append(f"C {{devices/lab_pin.sym}} {x0 + px:g} {y0 + py:g} 0 {flip} "
                          f"{{name=l{index}_{pin} lab={pins[pin]}}}")
