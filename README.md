@@ -30,7 +30,28 @@ successive-approximation trim of both detectors before switching starts.
 
 RESULTS_TABLE
 
-## 2. Set-up
+## 2. Design
+
+The table below lists the blocks. Leaf cells are xschem schematics in
+xschem/, each placed from the SPICE entry of the same name in xschem/src/ by
+tools/spice2sch.py and checked against it by the sign-off's rebuilt check. The
+levels above the leaves are hand-written SPICE in netlist/.
+
+| Block | Function |
+|---|---|
+| hebo_power | MN (nfet_g5v0d10v5, 0.74 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.6 ohm), vmax3 selector and sw-to-well device |
+| hebo_driver | level shifters, adaptive non-overlap and tapered gate drivers |
+| hebo_isense | 1:960 sense FET into res_high_po, comparator against a vref divider, 30 ns blanking |
+| hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, internal power-down |
+| hebo_zcd_comp | common-gate detector comparator in g5v0d10v5 devices with cal switches and hysteresis |
+| hebo_trim_dac | 4-bit current-steering offset DAC with the half-step unit for cal |
+| hebo_zcd_latch | level-armed release latch |
+| hebo_vcomp | hysteretic output comparator, fb against vref |
+| hebo_divider | res_high_po dividers to 1.2 V with power-down switches |
+| hebo_bias | beta-multiplier reference with start-up and five 1 uA sinks |
+| hebo_trim | SystemVerilog trim search behind a kit clock gate (rtl/) |
+
+## 3. Set-up
 
 The machine needs ngspice, xschem, Icarus Verilog, Yosys, the SKY130 PDK under
 `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
@@ -45,7 +66,7 @@ The tests and the whole sign-off, as CI runs them:
 
     bash .ci/run
 
-## 3. Repository
+## 4. Repository
 
 | Folder | Contents |
 |---|---|
