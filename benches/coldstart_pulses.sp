@@ -10,7 +10,7 @@
 
 * The trim search is skipped by a stand-in that raises ready 5 us after pd
 * falls, with mid-scale codes.
-.include $ROOT/build/work/pd/trim_ready.spice
+.include $ROOT/benches/include/trim_ready.spice
 
 .param tstop = 14u
 
