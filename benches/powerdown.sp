@@ -29,8 +29,10 @@ Vpd        pd_s     0        {vdd}
 .save i(viin) i(vhold3) i(vhold5)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. KLU is not used because it
-* fails the first time step of this circuit where SPARSE does not.
-.option rshunt=1e12
+* fails the first time step of this circuit where SPARSE does not. Gear
+* integration is used because trapezoidal ringing over long steps flipped
+* latches of the sequencer with their inputs at rest.
+.option rshunt=1e12 method=gear
 .option trtol=1
 .tran 5n 60u 0 100n
 

@@ -46,8 +46,10 @@ Vvdd       vddref   0        {vdd}
 + v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. KLU is not used because it
-* fails the first time step of this circuit where SPARSE does not.
-.option rshunt=1e12
+* fails the first time step of this circuit where SPARSE does not. Gear
+* integration is used because trapezoidal ringing over long steps flipped
+* latches of the sequencer with their inputs at rest.
+.option rshunt=1e12 method=gear
 .tran 2n {tstop} 0 100n
 
 .control

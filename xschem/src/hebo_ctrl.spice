@@ -40,8 +40,16 @@ Xeb       e vss vss vin vin eb sky130_fd_sc_hd__inv_1
 Xlastb    last3 vss vss vin vin last3b sky130_fd_sc_hd__inv_1
 Xc1       sag3v3 last3b vss vss vin vin c1 sky130_fd_sc_hd__nand2_1
 Xchoice   sag5v0 c1 vss vss vin vin choice sky130_fd_sc_hd__and2_1
-Xsel      choice actb vss vss vin vin sel selb sky130_fd_sc_hd__dlxbp_1
-Xlast     act selb vss vss vin vin last3 sky130_fd_sc_hd__dfxtp_1
+Xchoiceb  choice vss vss vin vin choiceb sky130_fd_sc_hd__inv_1
+
+* The choice and last-pulse latches are static NOR pairs. The kit's clocked
+* latch and flop lost their state under the time steps of a long transient.
+Xsset     choice actb vss vss vin vin sset sky130_fd_sc_hd__and2_1
+Xsres     choiceb actb vss vss vin vin sres sky130_fd_sc_hd__and2_1
+Xsel      sres selb vss vss vin vin sel sky130_fd_sc_hd__nor2_1
+Xselb     sset sel vss vss vin vin selb sky130_fd_sc_hd__nor2_1
+Xlast     zen5v0 last3n vss vss vin vin last3 sky130_fd_sc_hd__nor2_1
+Xlastn    zen3v3 last3 vss vss vin vin last3n sky130_fd_sc_hd__nor2_1
 
 * ------------------------------------------------------------------------------
 * Outputs

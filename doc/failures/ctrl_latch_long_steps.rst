@@ -1,0 +1,21 @@
+Sequencer latches flip over long time steps
+===========================================
+
+Cause
+-----
+In the regulation bench (maximum step 100 ns) the output choice latch of
+hebo_ctrl changed state in the middle of a charge with both of its inputs
+at rest, so the release went to the other output, and the kit's flop that
+remembers the last output toggled at the end of a charge. The node voltages
+around the step rang from one point to the next, the signature of
+trapezoidal ringing. The single-pulse bench, with 0.5 ns steps, never
+showed it.
+
+Fix
+---
+The choice latch and the last-output flop are static NOR pairs, and the
+whole-circuit benches use Gear integration. With both, the first pulses of
+a whole-circuit run at tt end through the detector (turn-off currents of
+-0.5 to 15.6 mA). Later pulses in the same run are still cut short at the
+start of their release, so the fix is partial and the cause of those cuts
+is open.
