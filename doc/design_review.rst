@@ -155,7 +155,8 @@ They are worked through on transistors where the part exists.
      - pd blocks new pulses, the pulse in progress finishes, and only then
        are the analog blocks and the trim logic powered down (pdi = pd and
        idle in hebo_ctrl). The sequencer stays idle until ready.
-     - Bench pd_pulse (hand-run, tt, trim stand-in with ready 5 us after
+     - Bench pd_pulse (hand-run at tt before the sequencer latches were made
+       static, trim stand-in with ready 5 us after
        pd falls). With pd raised 108 ns into a charge the peak after pd was
        101.9 mA and the gates were held at their rails, but the release was
        cut at its start and the pulses after the next wake-up reached
@@ -170,7 +171,8 @@ They are worked through on transistors where the part exists.
        while out5v0 is low, and hebo_ctrl ends a charge after about 1 us
        when the peak is not seen. Start-up pulses to out5v0 alone while
        out3v3 is below vin are not built.
-     - Bench coldstart_pulses (hand-run, tt, out5v0 at 1.2 V, out3v3 at
+     - Bench coldstart_pulses (hand-run at tt before the sequencer latches
+       were made static, out5v0 at 1.2 V, out3v3 at
        1.0 V). MN's gate now reaches 1.8 V, the first charge ends on the
        peak detector at 100.6 mA and out5v0 rises, but later peaks grow to
        137 mA. Open, listed as cold_start_path in signoff/pending.
