@@ -11,6 +11,17 @@ from measure.waveform import MeasureError
 STEP = 1e-9
 
 
+def add_bursts(time, data, count, first, sag, gate, current_at_turnoff, release):
+    """One pulse a burst every 60 us, falling 0.1 mA/ns to its turn-off current."""
+    for index in range(count):
+        start = first + index * 60e-6
+        data[sag][(time >= start) & (time < start + 2e-6)] = 1.8
+        end = start + 1e-6 + release
+        data[gate][(time >= start + 1e-6) & (time < end)] = 0.0
+        span = (time >= start + 1e-6) & (time < end + 20e-9)
+        data["il"][span] = current_at_turnoff + 1e5 * (end - time[span])
+
+
 def record(bursts_3v3=5, bursts_5v0=5, release=100e-9):
     time = np.arange(0.0, 400e-6, STEP)
     data = {name: np.zeros_like(time) for name in REGULATION_COLUMNS}
@@ -27,22 +38,8 @@ def record(bursts_3v3=5, bursts_5v0=5, release=100e-9):
     data["gp3"][:] = 3.3
     data["gp5"][:] = 4.9
     # One pulse a burst, the 3.3 V turn-off at +5 mA and the 5.0 V one at -7 mA
-    for index in range(bursts_3v3):
-        start = 50e-6 + index * 60e-6
-        data["sag3"][(time >= start) & (time < start + 2e-6)] = 1.8
-        end = start + 1e-6 + release
-        on = (time >= start + 1e-6) & (time < end)
-        data["gp3"][on] = 0.0
-        span = (time >= start + 1e-6) & (time < end + 20e-9)
-        data["il"][span] = 0.005 + 1e5 * (end - time[span])
-    for index in range(bursts_5v0):
-        start = 55e-6 + index * 60e-6
-        data["sag5"][(time >= start) & (time < start + 2e-6)] = 1.8
-        end = start + 1e-6 + release
-        on = (time >= start + 1e-6) & (time < end)
-        data["gp5"][on] = 0.0
-        span = (time >= start + 1e-6) & (time < end + 20e-9)
-        data["il"][span] = -0.007 + 1e5 * (end - time[span])
+    add_bursts(time, data, bursts_3v3, 50e-6, "sag3", "gp3", 0.005, release)
+    add_bursts(time, data, bursts_5v0, 55e-6, "sag5", "gp5", -0.007, release)
     return time, data
 
 
