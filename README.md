@@ -28,7 +28,38 @@ successive-approximation trim of both detectors before switching starts.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet). The
+specification rows come from the CI run of `bash .ci/run` on a clean clone of
+this landing (21 minutes 49 seconds, 8 cores), which ended in
+`SIGNOFF FAIL` only on the trim row that is now listed in `signoff/pending`.
+The block figures come from runs of the block benches by hand during design
+(the same decks, through `signoff sim` or ngspice), which CI does not repeat.
+
+| Row or figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Both outputs within 3 %, 1 mA loads (function_typical) | 3 % | not reached | | | CI run, regulation bench stops at 28 us |
+| Efficiency, 1 mA loads | 70 % | not reached | not reached | not reached | CI run |
+| Turn-off current 5.0 V / 3.3 V, whole circuit | +-20 mA | not reached | not reached | not reached | CI run |
+| Wake-up to 3 % | 200 us | not reached | not reached | not reached | CI run, wake-up bench stops at 30 us |
+| Quiescent current | 40 uA | not reached | | | CI run, 15-minute limit |
+| Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA (0.866 + 0.007 + 0.037) | CI run, powerdown bench |
+| Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us | CI run, bias bench |
+| 3.3 V detector trip after trim, 10 samples | +-3 mV | -1.94 to 2.27 mV | -1.48 to 0.79 mV | -2.80 to 2.06 mV | CI run, zcd_trim bench |
+| 5.0 V detector trip after trim, 10 samples | +-3 mV | -1.85 to 1.25 mV | -1.05 to 0.26 mV | -1.61 to 24.94 mV (1 sample out) | CI run, zcd_trim bench |
+| 3.3 V / 5.0 V detector offset before trim, 30 samples | printed | | | | -15.7 to 13.1 mV / -16.7 to 10.3 mV, CI run |
+| Single pulse: peak current | 100 mA +-20 % | 99.5 mA | | | single_pulse bench, tt |
+| Single pulse: dead time, 5.0 V / 3.3 V | 1.5 ns | 0.95 / 0.95 ns | | | single_pulse bench, tt |
+| Single pulse: turn-off current 5.0 V / 3.3 V | +-20 mA | -6.6 / -4.0 mA | | | single_pulse bench, tt |
+| Single pulse: sw - vmax3 on the rising edge | 0.4 V | 0.37 V | | | single_pulse bench, tt |
+| Single pulse: charge into out5v0 in a 3.3 V pulse | 0.15 nC | 0.036 nC | | | single_pulse bench, tt |
+| Detector delay, 5.0 V at 1.0 mV/ns / 3.3 V at 0.5 mV/ns | 8 / 12 ns | 6.80 / 8.07 ns | 7.10 / 8.44 ns | 6.85 / 8.10 ns | zcd_delay bench |
+| Output comparator hysteresis, delay, current | 3-5 mV, 0.5 us, 3 uA | 4.13 mV, 0.24 us, 1.47 uA | 3.70 mV, 0.24 us, 1.06 uA | 4.63 mV, 0.22 us, 1.97 uA | vcomp bench |
+
+The whole circuit does not regulate in a sign-off run yet. With Gear
+integration its transient stops in the trim search with a time step too
+small in the driver, and with trapezoidal integration it ran on but took
+more than 40 CPU minutes for 150 us and its releases were cut short. The
+open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## 2. Design
 
