@@ -14,8 +14,10 @@ showed it.
 Fix
 ---
 The choice latch and the last-output flop are static NOR pairs, and the
-whole-circuit benches use Gear integration. With both, the first pulses of
-a whole-circuit run at tt end through the detector (turn-off currents of
--0.5 to 15.6 mA). Later pulses in the same run are still cut short at the
-start of their release, so the fix is partial and the cause of those cuts
-is open.
+whole-circuit benches use Gear integration. With both, in a 6 us run at tt
+with a trim stand-in that raises ready at 3 us, the first six releases end
+through the detector (turn-off currents of -0.5 to 15.6 mA). Later pulses in
+the same run are still cut short at the start of their release. With the
+real trim logic the Gear runs stop at 26 to 30 us, in the trim search, with
+a time step too small in hebo_driver. The fix is partial, and both causes
+are open.
