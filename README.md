@@ -30,8 +30,9 @@ successive-approximation trim of both detectors before switching starts.
 
 Every figure below is from the schematic (no layout is drawn yet). The
 specification rows come from the CI run of `bash .ci/run` on a clean clone of
-this landing (21 minutes 49 seconds, 8 cores), which ended in
-`SIGNOFF FAIL` only on the trim row that is now listed in `signoff/pending`.
+this landing (21 minutes 28 seconds on 8 cores), which ended in
+`SIGNOFF OPEN`. An earlier run of the same circuits gave the same figures and
+ended in `SIGNOFF FAIL` on the 5.0 V trim row, which is now listed.
 The block figures come from runs of the block benches by hand during design
 (the same decks, through `signoff sim` or ngspice), which CI does not repeat.
 
