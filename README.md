@@ -109,4 +109,4 @@ The tests and the whole sign-off, as CI runs them:
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, the locked limits, the pending list |
 | doc/ | design review table, design failure notes |
-| tools/ | schematic placement and synthesis helpers |
+| tools/ | schematic placement and synthesis scripts |
