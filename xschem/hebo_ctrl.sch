@@ -104,9 +104,10 @@ C {sky130_stdcells/nor2_1.sym} 1040 480 0 0 {name=Xselb prefix=sky130_fd_sc_hd__
 C {devices/lab_pin.sym} 980 460 0 1 {name=l20_A lab=sset}
 C {devices/lab_pin.sym} 980 500 0 1 {name=l20_B lab=sel}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l20_Y lab=selb}
-C {sky130_stdcells/nor2_1.sym} 1460 480 0 0 {name=Xlast prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1400 460 0 1 {name=l21_A lab=zen5v0}
-C {devices/lab_pin.sym} 1400 500 0 1 {name=l21_B lab=last3n}
+C {sky130_stdcells/nor3_1.sym} 1460 480 0 0 {name=Xlast prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 440 0 1 {name=l21_A lab=zen5v0}
+C {devices/lab_pin.sym} 1400 480 0 1 {name=l21_B lab=readyb}
+C {devices/lab_pin.sym} 1400 520 0 1 {name=l21_C lab=last3n}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=l21_Y lab=last3}
 C {sky130_stdcells/nor2_1.sym} 1880 480 0 0 {name=Xlastn prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 1820 460 0 1 {name=l22_A lab=zen3v3}
@@ -128,121 +129,117 @@ C {sky130_stdcells/and2_1.sym} 1040 640 0 0 {name=Xzen3 prefix=sky130_fd_sc_hd__
 C {devices/lab_pin.sym} 980 620 0 1 {name=l26_A lab=act}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l26_B lab=selb}
 C {devices/lab_pin.sym} 1100 640 0 0 {name=l26_X lab=zen3v3}
-C {sky130_stdcells/or2_1.sym} 1460 640 0 0 {name=Xrelq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1400 620 0 1 {name=l27_A lab=lson}
-C {devices/lab_pin.sym} 1400 660 0 1 {name=l27_B lab=e}
-C {devices/lab_pin.sym} 1520 640 0 0 {name=l27_X lab=relq}
-C {sky130_stdcells/and3_1.sym} 1880 640 0 0 {name=Xrel5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {sky130_stdcells/and3_1.sym} 1460 640 0 0 {name=Xrel5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 600 0 1 {name=l27_A lab=act}
+C {devices/lab_pin.sym} 1400 640 0 1 {name=l27_B lab=sel}
+C {devices/lab_pin.sym} 1400 680 0 1 {name=l27_C lab=e}
+C {devices/lab_pin.sym} 1520 640 0 0 {name=l27_X lab=rel5v0}
+C {sky130_stdcells/and3_1.sym} 1880 640 0 0 {name=Xrel3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l28_A lab=act}
-C {devices/lab_pin.sym} 1820 640 0 1 {name=l28_B lab=sel}
-C {devices/lab_pin.sym} 1820 680 0 1 {name=l28_C lab=relq}
-C {devices/lab_pin.sym} 1940 640 0 0 {name=l28_X lab=rel5v0}
-C {sky130_stdcells/and3_1.sym} 2300 640 0 0 {name=Xrel3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 2240 600 0 1 {name=l29_A lab=act}
-C {devices/lab_pin.sym} 2240 640 0 1 {name=l29_B lab=selb}
-C {devices/lab_pin.sym} 2240 680 0 1 {name=l29_C lab=relq}
-C {devices/lab_pin.sym} 2360 640 0 0 {name=l29_X lab=rel3v3}
-C {sky130_stdcells/and2_1.sym} 200 800 0 0 {name=Xpdi prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 140 780 0 1 {name=l30_A lab=pd}
-C {devices/lab_pin.sym} 140 820 0 1 {name=l30_B lab=actb}
-C {devices/lab_pin.sym} 260 800 0 0 {name=l30_X lab=pdi}
-C {sky130_stdcells/and2_1.sym} 620 800 0 0 {name=Xrelph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 560 780 0 1 {name=l31_A lab=act}
-C {devices/lab_pin.sym} 560 820 0 1 {name=l31_B lab=e}
-C {devices/lab_pin.sym} 680 800 0 0 {name=l31_X lab=relph}
-C {sky130_stdcells/and2_1.sym} 1040 800 0 0 {name=Xrel5ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 640 0 1 {name=l28_B lab=selb}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l28_C lab=e}
+C {devices/lab_pin.sym} 1940 640 0 0 {name=l28_X lab=rel3v3}
+C {sky130_stdcells/and2_1.sym} 2300 640 0 0 {name=Xpdi prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2240 620 0 1 {name=l29_A lab=pd}
+C {devices/lab_pin.sym} 2240 660 0 1 {name=l29_B lab=actb}
+C {devices/lab_pin.sym} 2360 640 0 0 {name=l29_X lab=pdi}
+C {sky130_stdcells/and2_1.sym} 200 800 0 0 {name=Xrelph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 780 0 1 {name=l30_A lab=act}
+C {devices/lab_pin.sym} 140 820 0 1 {name=l30_B lab=e}
+C {devices/lab_pin.sym} 260 800 0 0 {name=l30_X lab=relph}
+C {sky130_stdcells/and2_1.sym} 620 800 0 0 {name=Xrel5ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 780 0 1 {name=l31_A lab=relph}
+C {devices/lab_pin.sym} 560 820 0 1 {name=l31_B lab=sel}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l31_X lab=rel5ph}
+C {sky130_stdcells/and2_1.sym} 1040 800 0 0 {name=Xrel3ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 980 780 0 1 {name=l32_A lab=relph}
-C {devices/lab_pin.sym} 980 820 0 1 {name=l32_B lab=sel}
-C {devices/lab_pin.sym} 1100 800 0 0 {name=l32_X lab=rel5ph}
-C {sky130_stdcells/and2_1.sym} 1460 800 0 0 {name=Xrel3ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1400 780 0 1 {name=l33_A lab=relph}
-C {devices/lab_pin.sym} 1400 820 0 1 {name=l33_B lab=selb}
-C {devices/lab_pin.sym} 1520 800 0 0 {name=l33_X lab=rel3ph}
-C {sky130_stdcells/or4_1.sym} 1880 800 0 0 {name=Xendany prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1820 740 0 1 {name=l34_A lab=done3v3}
-C {devices/lab_pin.sym} 1820 780 0 1 {name=l34_B lab=done5v0}
-C {devices/lab_pin.sym} 1820 820 0 1 {name=l34_C lab=tmo5}
-C {devices/lab_pin.sym} 1820 860 0 1 {name=l34_D lab=tmo3}
-C {devices/lab_pin.sym} 1940 800 0 0 {name=l34_X lab=endany}
-C {sky130_stdcells/and2_1.sym} 2300 800 0 0 {name=Xendrel prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 2240 780 0 1 {name=l35_A lab=e}
-C {devices/lab_pin.sym} 2240 820 0 1 {name=l35_B lab=endany}
-C {devices/lab_pin.sym} 2360 800 0 0 {name=l35_X lab=endrel}
-C {sky130_stdcells/inv_1.sym} 200 960 0 0 {name=Xtci prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 160 960 0 1 {name=l36_A lab=lson}
-C {devices/lab_pin.sym} 240 960 0 0 {name=l36_Y lab=tcb}
-C {sky130_stdcells/inv_1.sym} 620 960 0 0 {name=Xtcd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 580 960 0 1 {name=l37_A lab=tcb}
-C {devices/lab_pin.sym} 660 960 0 0 {name=l37_Y lab=tcd}
-C {sky130_fd_pr/res_high_po.sym} 1040 960 0 0 {name=Rtc spiceprefix=X model=res_high_po W=0.35 L=740 mult=1}
-C {devices/lab_pin.sym} 1040 990 0 0 {name=l38_M lab=tcd}
-C {devices/lab_pin.sym} 1040 930 0 0 {name=l38_P lab=tcc}
-C {devices/lab_pin.sym} 1020 960 0 1 {name=l38_B lab=vss}
-T {charge timeout near 1 us} 1110 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 960 0 0 {name=Ctc spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
-C {devices/lab_pin.sym} 1460 930 0 0 {name=l39_c0 lab=tcc}
-C {devices/lab_pin.sym} 1460 990 0 0 {name=l39_c1 lab=vss}
-T {2 pF} 1530 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 960 0 0 {name=MNtc spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
-C {devices/lab_pin.sym} 1900 930 0 0 {name=l40_D lab=tcc}
-C {devices/lab_pin.sym} 1860 960 0 1 {name=l40_G lab=tcb}
-C {devices/lab_pin.sym} 1900 990 0 0 {name=l40_S lab=vss}
-C {devices/lab_pin.sym} 1900 960 0 0 {name=l40_B lab=vss}
-C {sky130_stdcells/inv_1.sym} 2300 960 0 0 {name=Xtco prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 2260 960 0 1 {name=l41_A lab=tcc}
-C {devices/lab_pin.sym} 2340 960 0 0 {name=l41_Y lab=tcq}
-C {sky130_stdcells/inv_1.sym} 200 1120 0 0 {name=Xtcp prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 160 1120 0 1 {name=l42_A lab=tcq}
-C {devices/lab_pin.sym} 240 1120 0 0 {name=l42_Y lab=tmoc}
-C {sky130_stdcells/inv_1.sym} 620 1120 0 0 {name=Xt5i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 580 1120 0 1 {name=l43_A lab=rel5ph}
-C {devices/lab_pin.sym} 660 1120 0 0 {name=l43_Y lab=t5b}
-C {sky130_stdcells/inv_1.sym} 1040 1120 0 0 {name=Xt5d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1000 1120 0 1 {name=l44_A lab=t5b}
-C {devices/lab_pin.sym} 1080 1120 0 0 {name=l44_Y lab=t5d}
-C {sky130_fd_pr/res_high_po.sym} 1460 1120 0 0 {name=Rt5 spiceprefix=X model=res_high_po W=0.35 L=225 mult=1}
-C {devices/lab_pin.sym} 1460 1150 0 0 {name=l45_M lab=t5d}
-C {devices/lab_pin.sym} 1460 1090 0 0 {name=l45_P lab=t5c}
-C {devices/lab_pin.sym} 1440 1120 0 1 {name=l45_B lab=vss}
-T {300 ns release timeout} 1530 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1120 0 0 {name=Ct5 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
-C {devices/lab_pin.sym} 1880 1090 0 0 {name=l46_c0 lab=t5c}
-C {devices/lab_pin.sym} 1880 1150 0 0 {name=l46_c1 lab=vss}
-T {2 pF} 1950 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1120 0 0 {name=MNt5 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
-C {devices/lab_pin.sym} 2320 1090 0 0 {name=l47_D lab=t5c}
-C {devices/lab_pin.sym} 2280 1120 0 1 {name=l47_G lab=t5b}
-C {devices/lab_pin.sym} 2320 1150 0 0 {name=l47_S lab=vss}
-C {devices/lab_pin.sym} 2320 1120 0 0 {name=l47_B lab=vss}
-C {sky130_stdcells/inv_1.sym} 200 1280 0 0 {name=Xt5o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 160 1280 0 1 {name=l48_A lab=t5c}
-C {devices/lab_pin.sym} 240 1280 0 0 {name=l48_Y lab=t5q}
-C {sky130_stdcells/inv_1.sym} 620 1280 0 0 {name=Xt5p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 580 1280 0 1 {name=l49_A lab=t5q}
-C {devices/lab_pin.sym} 660 1280 0 0 {name=l49_Y lab=tmo5}
-C {sky130_stdcells/inv_1.sym} 1040 1280 0 0 {name=Xt3i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1000 1280 0 1 {name=l50_A lab=rel3ph}
-C {devices/lab_pin.sym} 1080 1280 0 0 {name=l50_Y lab=t3b}
-C {sky130_stdcells/inv_1.sym} 1460 1280 0 0 {name=Xt3d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1420 1280 0 1 {name=l51_A lab=t3b}
-C {devices/lab_pin.sym} 1500 1280 0 0 {name=l51_Y lab=t3d}
-C {sky130_fd_pr/res_high_po.sym} 1880 1280 0 0 {name=Rt3 spiceprefix=X model=res_high_po W=0.35 L=520 mult=1}
-C {devices/lab_pin.sym} 1880 1310 0 0 {name=l52_M lab=t3d}
-C {devices/lab_pin.sym} 1880 1250 0 0 {name=l52_P lab=t3c}
-C {devices/lab_pin.sym} 1860 1280 0 1 {name=l52_B lab=vss}
-T {700 ns release timeout} 1950 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1280 0 0 {name=Ct3 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
-C {devices/lab_pin.sym} 2300 1250 0 0 {name=l53_c0 lab=t3c}
-C {devices/lab_pin.sym} 2300 1310 0 0 {name=l53_c1 lab=vss}
-T {2 pF} 2370 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MNt3 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
-C {devices/lab_pin.sym} 220 1410 0 0 {name=l54_D lab=t3c}
-C {devices/lab_pin.sym} 180 1440 0 1 {name=l54_G lab=t3b}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l54_S lab=vss}
-C {devices/lab_pin.sym} 220 1440 0 0 {name=l54_B lab=vss}
-C {sky130_stdcells/inv_1.sym} 620 1440 0 0 {name=Xt3o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 580 1440 0 1 {name=l55_A lab=t3c}
-C {devices/lab_pin.sym} 660 1440 0 0 {name=l55_Y lab=t3q}
-C {sky130_stdcells/inv_1.sym} 1040 1440 0 0 {name=Xt3p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1000 1440 0 1 {name=l56_A lab=t3q}
-C {devices/lab_pin.sym} 1080 1440 0 0 {name=l56_Y lab=tmo3}
+C {devices/lab_pin.sym} 980 820 0 1 {name=l32_B lab=selb}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=l32_X lab=rel3ph}
+C {sky130_stdcells/or4_1.sym} 1460 800 0 0 {name=Xendany prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 740 0 1 {name=l33_A lab=done3v3}
+C {devices/lab_pin.sym} 1400 780 0 1 {name=l33_B lab=done5v0}
+C {devices/lab_pin.sym} 1400 820 0 1 {name=l33_C lab=tmo5}
+C {devices/lab_pin.sym} 1400 860 0 1 {name=l33_D lab=tmo3}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l33_X lab=endany}
+C {sky130_stdcells/and2_1.sym} 1880 800 0 0 {name=Xendrel prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 780 0 1 {name=l34_A lab=e}
+C {devices/lab_pin.sym} 1820 820 0 1 {name=l34_B lab=endany}
+C {devices/lab_pin.sym} 1940 800 0 0 {name=l34_X lab=endrel}
+C {sky130_stdcells/inv_1.sym} 2300 800 0 0 {name=Xtci prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 800 0 1 {name=l35_A lab=lson}
+C {devices/lab_pin.sym} 2340 800 0 0 {name=l35_Y lab=tcb}
+C {sky130_stdcells/inv_1.sym} 200 960 0 0 {name=Xtcd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 960 0 1 {name=l36_A lab=tcb}
+C {devices/lab_pin.sym} 240 960 0 0 {name=l36_Y lab=tcd}
+C {sky130_fd_pr/res_high_po.sym} 620 960 0 0 {name=Rtc spiceprefix=X model=res_high_po W=0.35 L=740 mult=1}
+C {devices/lab_pin.sym} 620 990 0 0 {name=l37_M lab=tcd}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l37_P lab=tcc}
+C {devices/lab_pin.sym} 600 960 0 1 {name=l37_B lab=vss}
+T {charge timeout near 1 us} 690 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 960 0 0 {name=Ctc spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 1040 930 0 0 {name=l38_c0 lab=tcc}
+C {devices/lab_pin.sym} 1040 990 0 0 {name=l38_c1 lab=vss}
+T {2 pF} 1110 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 960 0 0 {name=MNtc spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1480 930 0 0 {name=l39_D lab=tcc}
+C {devices/lab_pin.sym} 1440 960 0 1 {name=l39_G lab=tcb}
+C {devices/lab_pin.sym} 1480 990 0 0 {name=l39_S lab=vss}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=l39_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 1880 960 0 0 {name=Xtco prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1840 960 0 1 {name=l40_A lab=tcc}
+C {devices/lab_pin.sym} 1920 960 0 0 {name=l40_Y lab=tcq}
+C {sky130_stdcells/inv_1.sym} 2300 960 0 0 {name=Xtcp prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 960 0 1 {name=l41_A lab=tcq}
+C {devices/lab_pin.sym} 2340 960 0 0 {name=l41_Y lab=tmoc}
+C {sky130_stdcells/inv_1.sym} 200 1120 0 0 {name=Xt5i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 1120 0 1 {name=l42_A lab=rel5ph}
+C {devices/lab_pin.sym} 240 1120 0 0 {name=l42_Y lab=t5b}
+C {sky130_stdcells/inv_1.sym} 620 1120 0 0 {name=Xt5d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 1120 0 1 {name=l43_A lab=t5b}
+C {devices/lab_pin.sym} 660 1120 0 0 {name=l43_Y lab=t5d}
+C {sky130_fd_pr/res_high_po.sym} 1040 1120 0 0 {name=Rt5 spiceprefix=X model=res_high_po W=0.35 L=225 mult=1}
+C {devices/lab_pin.sym} 1040 1150 0 0 {name=l44_M lab=t5d}
+C {devices/lab_pin.sym} 1040 1090 0 0 {name=l44_P lab=t5c}
+C {devices/lab_pin.sym} 1020 1120 0 1 {name=l44_B lab=vss}
+T {300 ns release timeout} 1110 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1120 0 0 {name=Ct5 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 1460 1090 0 0 {name=l45_c0 lab=t5c}
+C {devices/lab_pin.sym} 1460 1150 0 0 {name=l45_c1 lab=vss}
+T {2 pF} 1530 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1120 0 0 {name=MNt5 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1900 1090 0 0 {name=l46_D lab=t5c}
+C {devices/lab_pin.sym} 1860 1120 0 1 {name=l46_G lab=t5b}
+C {devices/lab_pin.sym} 1900 1150 0 0 {name=l46_S lab=vss}
+C {devices/lab_pin.sym} 1900 1120 0 0 {name=l46_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 2300 1120 0 0 {name=Xt5o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 1120 0 1 {name=l47_A lab=t5c}
+C {devices/lab_pin.sym} 2340 1120 0 0 {name=l47_Y lab=t5q}
+C {sky130_stdcells/inv_1.sym} 200 1280 0 0 {name=Xt5p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 1280 0 1 {name=l48_A lab=t5q}
+C {devices/lab_pin.sym} 240 1280 0 0 {name=l48_Y lab=tmo5}
+C {sky130_stdcells/inv_1.sym} 620 1280 0 0 {name=Xt3i prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 1280 0 1 {name=l49_A lab=rel3ph}
+C {devices/lab_pin.sym} 660 1280 0 0 {name=l49_Y lab=t3b}
+C {sky130_stdcells/inv_1.sym} 1040 1280 0 0 {name=Xt3d prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1000 1280 0 1 {name=l50_A lab=t3b}
+C {devices/lab_pin.sym} 1080 1280 0 0 {name=l50_Y lab=t3d}
+C {sky130_fd_pr/res_high_po.sym} 1460 1280 0 0 {name=Rt3 spiceprefix=X model=res_high_po W=0.35 L=520 mult=1}
+C {devices/lab_pin.sym} 1460 1310 0 0 {name=l51_M lab=t3d}
+C {devices/lab_pin.sym} 1460 1250 0 0 {name=l51_P lab=t3c}
+C {devices/lab_pin.sym} 1440 1280 0 1 {name=l51_B lab=vss}
+T {700 ns release timeout} 1530 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1280 0 0 {name=Ct3 spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 1880 1250 0 0 {name=l52_c0 lab=t3c}
+C {devices/lab_pin.sym} 1880 1310 0 0 {name=l52_c1 lab=vss}
+T {2 pF} 1950 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1280 0 0 {name=MNt3 spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 2320 1250 0 0 {name=l53_D lab=t3c}
+C {devices/lab_pin.sym} 2280 1280 0 1 {name=l53_G lab=t3b}
+C {devices/lab_pin.sym} 2320 1310 0 0 {name=l53_S lab=vss}
+C {devices/lab_pin.sym} 2320 1280 0 0 {name=l53_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 200 1440 0 0 {name=Xt3o prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 1440 0 1 {name=l54_A lab=t3c}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l54_Y lab=t3q}
+C {sky130_stdcells/inv_1.sym} 620 1440 0 0 {name=Xt3p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 1440 0 1 {name=l55_A lab=t3q}
+C {devices/lab_pin.sym} 660 1440 0 0 {name=l55_Y lab=tmo3}

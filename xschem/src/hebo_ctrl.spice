@@ -44,11 +44,13 @@ Xchoiceb  choice vss vss vin vin choiceb sky130_fd_sc_hd__inv_1
 
 * The choice and last-pulse latches are static NOR pairs. The kit's clocked
 * latch and flop lost their state under the time steps of a long transient.
+* The last-pulse latch is cleared until ready, so that it never starts from
+* its balanced point.
 Xsset     choice actb vss vss vin vin sset sky130_fd_sc_hd__and2_1
 Xsres     choiceb actb vss vss vin vin sres sky130_fd_sc_hd__and2_1
 Xsel      sres selb vss vss vin vin sel sky130_fd_sc_hd__nor2_1
 Xselb     sset sel vss vss vin vin selb sky130_fd_sc_hd__nor2_1
-Xlast     zen5v0 last3n vss vss vin vin last3 sky130_fd_sc_hd__nor2_1
+Xlast     zen5v0 readyb last3n vss vss vin vin last3 sky130_fd_sc_hd__nor3_1
 Xlastn    zen3v3 last3 vss vss vin vin last3n sky130_fd_sc_hd__nor2_1
 
 * ------------------------------------------------------------------------------
@@ -58,11 +60,11 @@ Xlson     act eb vss vss vin vin lson sky130_fd_sc_hd__and2_1
 Xisen     act eb vss vss vin vin isen sky130_fd_sc_hd__and2_1
 Xzen5     act sel vss vss vin vin zen5v0 sky130_fd_sc_hd__and2_1
 Xzen3     act selb vss vss vin vin zen3v3 sky130_fd_sc_hd__and2_1
-* rel follows lson at the start of a pulse, so the driver never sees a
-* release request ahead of the charge.
-Xrelq     lson e vss vss vin vin relq sky130_fd_sc_hd__or2_1
-Xrel5     act sel relq vss vss vin vin rel5v0 sky130_fd_sc_hd__and3_1
-Xrel3     act selb relq vss vss vin vin rel3v3 sky130_fd_sc_hd__and3_1
+* rel rises only once the charge is over. Raised with lson, it reached the
+* driver ahead of lson's own level shifter and set the PMOS on for 0.6 ns
+* at the start of the charge, shorting the output through MN.
+Xrel5     act sel e vss vss vin vin rel5v0 sky130_fd_sc_hd__and3_1
+Xrel3     act selb e vss vss vin vin rel3v3 sky130_fd_sc_hd__and3_1
 Xpdi      pd actb vss vss vin vin pdi sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------------------
