@@ -18,6 +18,6 @@ whole-circuit benches use Gear integration. With both, in a 6 us run at tt
 with a trim stand-in that raises ready at 3 us, the first six releases end
 through the detector (turn-off currents of -0.5 to 15.6 mA). Later pulses in
 the same run are still cut short at the start of their release. With the
-real trim logic the Gear runs stop at 26 to 30 us, in the trim search, with
-a time step too small in hebo_driver. The fix is partial, and both causes
-are open.
+real trim logic the Gear runs stop at the first pulse after ready, for the
+cause given in the note on the late gate-low detector. The cuts at release
+start are open.

@@ -30,18 +30,17 @@ successive-approximation trim of both detectors before switching starts.
 
 Every figure below is from the schematic (no layout is drawn yet). The
 specification rows come from the CI run of `bash .ci/run` on a clean clone of
-this landing (21 minutes 28 seconds on 8 cores), which ended in
-`SIGNOFF OPEN`. An earlier run of the same circuits gave the same figures and
-ended in `SIGNOFF FAIL` on the 5.0 V trim row, which is now listed.
+this landing (30 minutes 24 seconds on 8 cores), which ended in
+`SIGNOFF OPEN`.
 The block figures come from runs of the block benches by hand during design
 (the same decks, through `signoff sim` or ngspice), which CI does not repeat.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Both outputs within 3 %, 1 mA loads (function_typical) | 3 % | not reached | | | CI run, regulation bench stops at 28 us |
+| Both outputs within 3 %, 1 mA loads (function_typical) | 3 % | not reached | | | CI run, regulation bench stops at the first pulse after ready (28.3 us) |
 | Efficiency, 1 mA loads | 70 % | not reached | not reached | not reached | CI run |
 | Turn-off current 5.0 V / 3.3 V, whole circuit | +-20 mA | not reached | not reached | not reached | CI run |
-| Wake-up to 3 % | 200 us | not reached | not reached | not reached | CI run, wake-up bench stops at 30 us |
+| Wake-up to 3 % | 200 us | not reached | not reached | not reached | CI run, wake-up bench stops at the first pulses after ready |
 | Quiescent current | 40 uA | not reached | | | CI run, 15-minute limit |
 | Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA (0.866 + 0.007 + 0.037) | CI run, powerdown bench |
 | Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us | CI run, bias bench |
@@ -57,9 +56,11 @@ The block figures come from runs of the block benches by hand during design
 | Output comparator hysteresis, delay, current | 3-5 mV, 0.5 us, 3 uA | 4.13 mV, 0.24 us, 1.47 uA | 3.70 mV, 0.24 us, 1.06 uA | 4.63 mV, 0.22 us, 1.97 uA | vcomp bench |
 
 The whole circuit does not regulate in a sign-off run yet. With Gear
-integration its transient stops in the trim search with a time step too
-small in the driver, and with trapezoidal integration it ran on but took
-more than 40 CPU minutes for 150 us and its releases were cut short. The
+integration its transient stops at the first pulse after ready, because
+neither high-side switch turns on after the charge and sw rises past
+out5v0 with nothing to clamp it in the bench. With trapezoidal integration
+and an earlier sequencer it ran on but took more than 40 CPU minutes for
+150 us and its releases were cut short. The
 open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## 2. Design
