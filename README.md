@@ -47,11 +47,11 @@ The block figures come from runs of the block benches by hand during design
 | 3.3 V detector trip after trim, 10 samples | +-3 mV | -1.94 to 2.27 mV | -1.48 to 0.79 mV | -2.80 to 2.06 mV | CI run, zcd_trim bench |
 | 5.0 V detector trip after trim, 10 samples | +-3 mV | -1.85 to 1.25 mV | -1.05 to 0.26 mV | -1.61 to 24.94 mV (1 sample out) | CI run, zcd_trim bench |
 | 3.3 V / 5.0 V detector offset before trim, 30 samples | printed | | | | -15.7 to 13.1 mV / -16.7 to 10.3 mV, CI run |
-| Single pulse: peak current | 100 mA +-20 % | 99.5 mA | | | single_pulse bench, tt |
-| Single pulse: dead time, 5.0 V / 3.3 V | 1.5 ns | 0.95 / 0.95 ns | | | single_pulse bench, tt |
+| Single pulse: peak current | 100 mA +-20 % | 99.7 mA | | | single_pulse bench, tt |
+| Single pulse: dead time | 1.5 ns | 0.91 ns | | | single_pulse bench, tt |
 | Single pulse: turn-off current 5.0 V / 3.3 V | +-20 mA | -6.6 / -4.0 mA | | | single_pulse bench, tt |
 | Single pulse: sw - vmax3 on the rising edge | 0.4 V | 0.37 V | | | single_pulse bench, tt |
-| Single pulse: charge into out5v0 in a 3.3 V pulse | 0.15 nC | 0.036 nC | | | single_pulse bench, tt |
+| Single pulse: charge into out5v0 in a 3.3 V pulse | 0.15 nC | 0.033 nC | | | single_pulse bench, tt |
 | Detector delay, 5.0 V at 1.0 mV/ns / 3.3 V at 0.5 mV/ns | 8 / 12 ns | 6.80 / 8.07 ns | 7.10 / 8.44 ns | 6.85 / 8.10 ns | zcd_delay bench |
 | Output comparator hysteresis, delay, current | 3-5 mV, 0.5 us, 3 uA | 4.13 mV, 0.24 us, 1.47 uA | 3.70 mV, 0.24 us, 1.06 uA | 4.63 mV, 0.22 us, 1.97 uA | vcomp bench |
 
