@@ -12,30 +12,16 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
          hebo_vcomp hebo_divider hebo_bias
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-PLACED   := $(CELLS:%=build/sch/%.sch)
 
-.PHONY: all netlists sch placed rtl synth views test signoff check bench regulation clean
+.PHONY: all netlists rtl synth views test signoff check bench regulation clean
 
 all: views
 
-views: netlists placed rtl synth
+views: netlists rtl synth
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists
 # ------------------------------------------------------------------------------
-
-# Place a leaf's SPICE entry as its schematic (run by the designer, then committed)
-sch:
-	@test -n "$(CELL)" || { echo "usage: make sch CELL=name"; exit 2; }
-	$(PYTHON) tools/spice2sch.py xschem/src/$(CELL).spice xschem/$(CELL).sch
-	$(MAKE) build/netlist/$(CELL).spice
-
-# Placement again from the entries, compared with the committed schematics
-placed: $(PLACED)
-
-build/sch/%.sch: xschem/src/%.spice tools/spice2sch.py
-	@mkdir -p $(@D)
-	$(PYTHON) tools/spice2sch.py $< $@
 
 netlists: $(NETLISTS)
 

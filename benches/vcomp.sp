@@ -2,8 +2,6 @@ output comparator hysteresis, offset, delay and current
 * ------------------------------------------------------------------------------
 * vcomp.sp  hebo_vcomp trips, delay and supply current
 * ------------------------------------------------------------------------------
-.include $ROOT/xschem/src/hebo_bias.spice
-.include $ROOT/xschem/src/hebo_vcomp.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and inputs

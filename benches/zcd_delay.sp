@@ -2,10 +2,6 @@ zero-current detector delay at the release ramps, latch delay and supply current
 * ------------------------------------------------------------------------------
 * zcd_delay.sp  ZCD comparator and latch delay, enabled and idle current
 * ------------------------------------------------------------------------------
-.include $ROOT/xschem/src/hebo_bias.spice
-.include $ROOT/xschem/src/hebo_zcd_comp.spice
-.include $ROOT/xschem/src/hebo_trim_dac.spice
-.include $ROOT/xschem/src/hebo_zcd_latch.spice
 .include $ROOT/netlist/hebo_zcd.spice
 
 * ------------------------------------------------------------------------------

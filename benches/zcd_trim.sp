@@ -2,10 +2,6 @@ zero-current detector offset and trip after the wake-up trim search
 * ------------------------------------------------------------------------------
 * zcd_trim.sp  ZCD offset before trim and trip point after trim
 * ------------------------------------------------------------------------------
-.include $ROOT/xschem/src/hebo_bias.spice
-.include $ROOT/xschem/src/hebo_zcd_comp.spice
-.include $ROOT/xschem/src/hebo_trim_dac.spice
-.include $ROOT/xschem/src/hebo_zcd_latch.spice
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/benches/include/trim_rtl.spice
 

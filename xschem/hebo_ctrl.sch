@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {hebo_ctrl.sch  asynchronous pulse sequencer} 0 -260 0 0 0.6 0.6 {}
-T {Devices placed from a SPICE draft by tools/spice2sch.py} 0 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=ready}
