@@ -24,17 +24,15 @@ Rsense5    h5       o5       10m
 * Reference, clock and wake-up
 Vref       vref_s   0        1.2
 Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vvdd       vddref   0        {vdd}
 Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 
 
-.save i(viin) i(vhold3) i(vhold5)
+.save i(viin) i(vhold3) i(vhold5) v(xboard.xdut.lson) v(vddref)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
-* powered-down blocks a defined operating point. KLU is not used because it
-* fails the first time step of this circuit where SPARSE does not. Gear
-* integration is used because trapezoidal ringing over long steps flipped
-* latches of the sequencer with their inputs at rest.
-.option rshunt=1e12 method=gear
-.option trtol=1
+* powered-down blocks a defined operating point. With no XSPICE device in
+* the deck, Gear integration and the measured tolerances with KLU run it.
+.option rshunt=1e12 method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 5n 60u 0 100n
 
 .control
@@ -43,10 +41,12 @@ run
 let ivin = i(viin)
 let iout3v3 = -i(vhold3)
 let iout5v0 = -i(vhold5)
+let lson = v(xboard.xdut.lson)
+let vdd = v(vddref)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata quiescent.txt ivin iout3v3 iout5v0
+wrdata quiescent.txt ivin iout3v3 iout5v0 lson vdd
 rusage time
 .endc
 .end

@@ -8,6 +8,7 @@
 .include $ROOT/benches/include/trim_rtl.spice
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/netlist/hebo_top.spice
+.include $ROOT/benches/include/pacer.spice
 
 * The window after the trim holds two burst cycles of each output: about
 * 40 us a cycle at 1 mA and 400 us where an output carries 100 uA
@@ -34,22 +35,23 @@ Vpre5      pre5     0        5.0
 Vprectl    prectl   0        pwl(0 1.8 1.5u 1.8 1.51u 0)
 .model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12
 
-* Reference, clock and wake-up
+* Reference, clock and wake-up. The clock stops after 39 cycles, once ready
+* has risen, because every clock edge costs the solver about 18 time points.
 Vref       vref_s   0        1.2
-Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u 39)
 Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 Vvdd       vddref   0        {vdd}
 
 
 .save v(bvin) i(viin) v(o3) v(o5) i(vio3) i(vio5) i(v.xboard.vinductor)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0)
-+ v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref)
++ v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref) i(l.xboard.xinductor.lmain)
++ v(xboard.xdut.lson) v(xboard.xdut.xctrl.act) v(xboard.xdut.cal) v(xboard.sw)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
-* powered-down blocks a defined operating point. KLU is not used because it
-* fails the first time step of this circuit where SPARSE does not. Gear
-* integration is used because trapezoidal ringing over long steps flipped
-* latches of the sequencer with their inputs at rest.
-.option rshunt=1e12 method=gear
+* powered-down blocks a defined operating point. The tolerances and KLU are
+* the measured settings of the whole-circuit transient. The pacer keeps steps
+* inside a pulse at 0.5 ns, so the 100 ns limit applies only between pulses.
+.option rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 2n {tstop} 0 100n
 
 .control
@@ -70,10 +72,15 @@ let sag5 = v(xboard.xdut.sag5v0)
 let ready = v(ready)
 let vh = v(xboard.out5v0)
 let vdd = v(vddref)
+let lson = v(xboard.xdut.lson)
+let act = v(xboard.xdut.xctrl.act)
+let cal = v(xboard.xdut.cal)
+let sw = v(xboard.sw)
+let ilm = i(l.xboard.xinductor.lmain)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulation.txt vin iin vo3 vo5 io3 io5 il gp3 vmax3 gp5 vh sag3 sag5 ready vdd
+wrdata regulation.txt vin iin vo3 vo5 io3 io5 il gp3 vmax3 gp5 vh sag3 sag5 ready vdd lson act cal sw ilm
 rusage time
 .endc
 .end

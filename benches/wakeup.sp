@@ -8,6 +8,7 @@
 .include $ROOT/benches/include/trim_rtl.spice
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/netlist/hebo_top.spice
+.include $ROOT/benches/include/pacer.spice
 
 * Supply, sensed into the board
 Xsupply    vs       hebo_vin_source
@@ -27,20 +28,22 @@ Vpre5      pre5     0        4.75
 Vprectl    prectl   0        pwl(0 1.8 1.5u 1.8 1.51u 0)
 .model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12
 
-* Reference, clock and enable at 5 us
+* Reference, clock and enable at 5 us. The clock stops after 45 cycles, once
+* ready has risen, because every clock edge costs the solver about 18 time
+* points.
 Vref       vref_s   0        1.2
-Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u 45)
 Vpd        pd_s     0        pwl(0 {vdd} 5u {vdd} 5.002u 0)
 Vvdd       vddref   0        {vdd}
 
 
-.save v(o3) v(o5) v(pd_s) v(vddref)
+.save v(o3) v(o5) v(pd_s) v(vddref) v(ready) v(xboard.xdut.cal) v(xboard.xdut.lson)
++ v(xboard.xdut.xctrl.act) v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) i(l.xboard.xinductor.lmain)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
-* powered-down blocks a defined operating point. KLU is not used because it
-* fails the first time step of this circuit where SPARSE does not. Gear
-* integration is used because trapezoidal ringing over long steps flipped
-* latches of the sequencer with their inputs at rest.
-.option rshunt=1e12 method=gear
+* powered-down blocks a defined operating point. The tolerances and KLU are
+* the measured settings of the whole-circuit transient. The pacer keeps steps
+* inside a pulse at 0.5 ns, so the 100 ns limit applies only between pulses.
+.option rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 2n 230u 0 100n
 
 .control
@@ -50,10 +53,17 @@ let vo3 = v(o3)
 let vo5 = v(o5)
 let pd = v(pd_s)
 let vdd = v(vddref)
+let ready = v(ready)
+let cal = v(xboard.xdut.cal)
+let lson = v(xboard.xdut.lson)
+let act = v(xboard.xdut.xctrl.act)
+let sag3 = v(xboard.xdut.sag3v3)
+let sag5 = v(xboard.xdut.sag5v0)
+let ilm = i(l.xboard.xinductor.lmain)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wakeup.txt vo3 vo5 pd vdd
+wrdata wakeup.txt vo3 vo5 pd vdd ready cal lson act sag3 sag5 ilm
 rusage time
 .endc
 .end

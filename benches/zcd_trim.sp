@@ -1,6 +1,6 @@
-zero-current detector offset and trip after the wake-up trim search
+zero-current detector offset, trip and hysteresis around the wake-up trim search
 * ------------------------------------------------------------------------------
-* zcd_trim.sp  ZCD offset before trim and trip point after trim
+* zcd_trim.sp  ZCD offset before trim, trip and hysteresis after trim
 * ------------------------------------------------------------------------------
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/benches/include/trim_rtl.spice
@@ -15,10 +15,16 @@ Vout3v3 out3v3  0  3.3
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* The trim logic leaves reset at 1 us and holds the mid code until cal rises
-* near 19 us, so the untrimmed trip points are ramped at 20 mV/us in between.
-* The search ends near 35 us, after which the trimmed trip points are ramped
-* at 10 mV/us, where the comparator delay moves the reading by under 0.2 mV.
+* The trim logic leaves reset at 2.25 us and holds the mid code until cal
+* rises at 18.25 us, so the untrimmed trip points are ramped at 25 mV/us in
+* between. Ready rises at 34.25 us, after which the trimmed trip points are
+* ramped at 10 mV/us and the re-arm points at 20 mV/us.
+*
+* Every falling ramp starts 100 mV above the output after the comparator has
+* been high for 1 us, because a ramp that starts at the re-arm threshold reads
+* an edge of the comparator settling there instead of its trip. The slow part
+* of each trimmed ramp begins 20 mV above the output. measure.ramps holds the
+* same times.
 Vbpd    bpd_s   0  pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 Rbpd    bpd_s   bpd 50
 Vlpd    lpd_s   0  pwl(0 {vdd} 1u {vdd} 1.002u 0)
@@ -27,17 +33,19 @@ Vclk    clk_s   0  pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 Rclk    clk_s   clk 50
 
 Vsw     sw      0  pwl(0 {vdd}
-+ 4.4u {vdd}  4.5u 5.04   5u 5.04    9u 4.96
-+ 9.1u 4.96   9.2u 3.34   10u 3.34   14u 3.26
-+ 14.1u 3.26  14.2u {vdd}
-+ 35.5u {vdd} 35.6u 5.025 36u 5.025  41u 4.975
-+ 41.1u 4.975 41.2u 3.325 42u 3.325  47u 3.275)
++ 2.9u  {vdd}   3.0u  5.100   4.0u  5.100   10.0u 4.950
++ 10.1u 3.400   11.1u 3.400   17.1u 3.250
++ 17.2u {vdd}   34.5u {vdd}
++ 34.6u 5.100   35.6u 5.100   36.4u 5.020   39.9u 4.985
++ 40.4u 4.985   43.4u 5.045
++ 43.5u 3.400   44.5u 3.400   45.3u 3.320   48.8u 3.285
++ 49.3u 3.285   52.3u 3.345)
 
 * zen3v3 is off while sw sits near 5.0 V, as in a 5.0 V release
-Vzen5   zen5v0  0  pwl(0 0 4u 0 4.002u {vdd})
-Vzen3   zen3v3  0  pwl(0 0 9.1u 0 9.102u {vdd} 14.1u {vdd} 14.102u 0 41.1u 0 41.102u {vdd})
-Vset5   set5v0  0  pwl(0 0 4.7u 0 4.702u 5 9.1u 5 9.102u 0 35.8u 0 35.802u 5 41.1u 5 41.102u 0)
-Vset3   set3v3  0  pwl(0 0 9.5u 0 9.502u 5 14.1u 5 14.102u 0 41.5u 0 41.502u 5)
+Vzen5   zen5v0  0  pwl(0 0 2.5u 0 2.502u {vdd})
+Vzen3   zen3v3  0  pwl(0 0 10.1u 0 10.102u {vdd} 17.2u {vdd} 17.202u 0 43.5u 0 43.502u {vdd})
+Vset5   set5v0  0  pwl(0 0 3.5u 0 3.502u 5 10.1u 5 10.102u 0 35.0u 0 35.002u 5 40.0u 5 40.002u 0)
+Vset3   set3v3  0  pwl(0 0 10.6u 0 10.602u 5 17.2u 5 17.202u 0 44.0u 0 44.002u 5 49.0u 5 49.002u 0)
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -54,42 +62,38 @@ Vbvc5  vin ibvc5  0
 Vbisen vin ibisen 0
 
 .control
+* ngspice forces trtol to 1 with XSPICE devices, and d_cosim then delivers a
+* clock edge again after every rejected step.
+set xtrtol=7
 set num_threads=1
-save vin sw cmp3v3 cmp5v0 cal ready off3v3 off5v0 t33 t32 t31 t30 t53 t52 t51 t50
-tran 20n 47.5u
-
-* Trip points
-meas tran vin_level find v(vin) at=1u
-let half = vin_level/2
-meas tran sw_off5v0  find v(sw) when v(cmp5v0)=half fall=1 td=5u
-meas tran sw_off3v3  find v(sw) when v(cmp3v3)=half fall=1 td=10u
-meas tran sw_trip5v0 find v(sw) when v(cmp5v0)=half fall=1 td=36u
-meas tran sw_trip3v3 find v(sw) when v(cmp3v3)=half fall=1 td=42u
-meas tran t_ready    when v(ready)=half rise=1
-let offset_5v0_mv = (sw_off5v0 - 5.0)*1000
-let offset_3v3_mv = (sw_off3v3 - 3.3)*1000
-let trip_5v0_mv   = (sw_trip5v0 - 5.0)*1000
-let trip_3v3_mv   = (sw_trip3v3 - 3.3)*1000
-let t_ready_us    = t_ready*1e6
+save vin sw out5v0 out3v3 xzcd.cmph5v0 xzcd.cmph3v3 cal ready off3v3 off5v0
++ t33 t32 t31 t30 t53 t52 t51 t50
+tran 20n 52.4u
 
 * Codes left by the search
-meas tran b33 find v(t33) at=47u
-meas tran b32 find v(t32) at=47u
-meas tran b31 find v(t31) at=47u
-meas tran b30 find v(t30) at=47u
-meas tran b53 find v(t53) at=47u
-meas tran b52 find v(t52) at=47u
-meas tran b51 find v(t51) at=47u
-meas tran b50 find v(t50) at=47u
+let half = v(vin)[0]/2
+meas tran b33 find v(t33) at=52u
+meas tran b32 find v(t32) at=52u
+meas tran b31 find v(t31) at=52u
+meas tran b30 find v(t30) at=52u
+meas tran b53 find v(t53) at=52u
+meas tran b52 find v(t52) at=52u
+meas tran b51 find v(t51) at=52u
+meas tran b50 find v(t50) at=52u
 let code_3v3 = 8*(b33 gt half) + 4*(b32 gt half) + 2*(b31 gt half) + (b30 gt half)
 let code_5v0 = 8*(b53 gt half) + 4*(b52 gt half) + 2*(b51 gt half) + (b50 gt half)
 
 * The latch must have fired at each trimmed trip
-meas tran off5v0_end find v(off5v0) at=41u
-meas tran off3v3_end find v(off3v3) at=47u
+meas tran off5v0_end find v(off5v0) at=39.9u
+meas tran off3v3_end find v(off3v3) at=48.8u
+print code_5v0 code_3v3 off5v0_end off3v3_end
 
-print offset_5v0_mv offset_3v3_mv trip_5v0_mv trip_3v3_mv
-print code_5v0 code_3v3 t_ready_us off5v0_end off3v3_end
+* Trip points, edges, hysteresis and sequence are measured from this table
+let cmph5v0 = v(xzcd.cmph5v0)
+let cmph3v3 = v(xzcd.cmph3v3)
+set wr_singlescale
+set wr_vecnames
+wrdata zcd_trim.txt sw out5v0 out3v3 cmph5v0 cmph3v3 cal ready vin
 rusage time
 .endc
 .end

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import efficiency, settling, supply, turnoff
+from . import efficiency, pulses, settling, supply, turnoff
 from .waveform import MeasureError, crossings, load, window
 
 TARGET_3V3 = 3.3
@@ -33,7 +33,8 @@ def cpu_seconds(log_path):
 # ------------------------------------------------------------------------------
 
 REGULATION_COLUMNS = ["vin", "iin", "vo3", "vo5", "io3", "io5", "il",
-                      "gp3", "vmax3", "gp5", "vh", "sag3", "sag5", "ready", "vdd"]
+                      "gp3", "vmax3", "gp5", "vh", "sag3", "sag5", "ready", "vdd",
+                      "lson", "act", "cal", "ilm"]
 
 
 def burst_starts(time, sag, rail):
@@ -86,14 +87,51 @@ def regulation(path):
     figures["timeouts"] = (turnoff.count_timeouts(lengths3, TIMEOUT_3V3)
                            + turnoff.count_timeouts(lengths5, TIMEOUT_5V0))
     figures["window_us"] = 1e6 * (part["time"][-1] - part["time"][0])
+    figures.update(sequence(data, rail))
+    figures.update(charge_figures(data, rail, ready_at[0], begin))
     return figures, ioff
+
+
+def sequence(data, rail):
+    """Times of the trim logic's cal and ready, for comparison with the RTL."""
+    time = data["time"]
+    figures = {}
+    for name in ("cal", "ready"):
+        rises = crossings(time, data[name], 0.5 * rail, +1)
+        if rises.size == 0:
+            raise MeasureError(f"{name} never rose")
+        figures[f"t_{name}_us"] = 1e6 * rises[0]
+    return figures
+
+
+def charge_figures(data, rail, ready_at, begin):
+    """Spurious and repeated charges after ready, and the peaks in the window."""
+    time = data["time"]
+    starts, ends = pulses.charges(time, data["lson"], rail)
+    after = starts > ready_at
+    starts, ends = starts[after], ends[after]
+    if starts.size == 0:
+        raise MeasureError("no charge after ready")
+    figures = {
+        "charges": starts.size,
+        "spurious_charges": pulses.spurious(time, starts, data["sag3"], data["sag5"], rail),
+        "repeated_charges": pulses.repeated(time, starts, data["act"], rail),
+    }
+    inside = starts >= begin
+    if not np.any(inside):
+        raise MeasureError("no charge in the window")
+    peaks = pulses.peaks(time, data["ilm"], starts[inside], ends[inside])
+    figures["ipk_min_ma"] = 1e3 * float(peaks.min())
+    figures["ipk_max_ma"] = 1e3 * float(peaks.max())
+    return figures
 
 
 # ------------------------------------------------------------------------------
 # Wake-up
 # ------------------------------------------------------------------------------
 
-WAKEUP_COLUMNS = ["vo3", "vo5", "pd", "vdd"]
+WAKEUP_COLUMNS = ["vo3", "vo5", "pd", "vdd", "ready", "cal", "lson", "act",
+                  "sag3", "sag5", "ilm"]
 
 
 def wakeup(path, band_pct=3.0, hold=20e-6):
@@ -105,7 +143,11 @@ def wakeup(path, band_pct=3.0, hold=20e-6):
         raise MeasureError("pd never fell")
     channels = [(data["vo3"], TARGET_3V3, TARGET_3V3 * band_pct / 100),
                 (data["vo5"], TARGET_5V0, TARGET_5V0 * band_pct / 100)]
-    return {"t_settle_us": 1e6 * settling.settle_all(time, channels, enable[0], hold)}
+    figures = {"t_settle_us": 1e6 * settling.settle_all(time, channels, enable[0], hold)}
+    figures.update(sequence(data, rail))
+    ready_at = 1e-6 * figures["t_ready_us"]
+    figures.update(charge_figures(data, rail, ready_at, ready_at))
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -117,9 +159,13 @@ POWERDOWN_START = 20e-6
 
 
 def supply_current(path, sources, start):
-    """Mean current drawn from each source after start, and their drawn total."""
-    data = load(path, sources)
+    """Mean current drawn from each source after start, their drawn total, and
+    the charges in the window, which must be none."""
+    data = load(path, sources + ["lson", "vdd"])
     part = window(data, start, data["time"][-1])
     means = [supply.mean_current(part["time"], part[name]) for name in sources]
     figures = {f"i_{name}_ua": 1e6 * value for name, value in zip(sources, means)}
+    rail = float(np.median(part["vdd"]))
+    starts, _ = pulses.charges(part["time"], part["lson"], rail)
+    figures["charges"] = starts.size
     return figures, 1e6 * supply.drawn_total(means)

@@ -15,12 +15,13 @@ module hebo_trim_top (
     output wire [3:0] trim5v0
 );
 
-    // Kit gate, so that no flop sees the clock while pd is high.
+    // Kit gate, so that no flop sees the clock while pd is high or once
+    // ready has risen. The search holds its codes without a clock.
     wire gated_clk;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
-        .GATE (~pd),
+        .GATE (~(pd | ready)),
         .GCLK (gated_clk)
     );
 

@@ -16,6 +16,10 @@ def add_bursts(time, data, count, first, sag, gate, current_at_turnoff, release)
     for index in range(count):
         start = first + index * 60e-6
         data[sag][(time >= start) & (time < start + 2e-6)] = 1.8
+        data["act"][(time >= start + 0.5e-6) & (time < start + 1.5e-6)] = 1.8
+        charge = (time >= start + 0.6e-6) & (time < start + 0.85e-6)
+        data["lson"][charge] = 1.8
+        data["ilm"][charge] = 0.1 * (time[charge] - start - 0.6e-6) / 0.25e-6
         end = start + 1e-6 + release
         data[gate][(time >= start + 1e-6) & (time < end)] = 0.0
         span = (time >= start + 1e-6) & (time < end + 20e-9)
@@ -29,6 +33,7 @@ def record(bursts_3v3=5, bursts_5v0=5, release=100e-9):
     data["vin"][:] = 1.8
     data["iin"][:] = 10e-3
     data["ready"][time > 40e-6] = 1.8
+    data["cal"][(time > 20e-6) & (time < 36e-6)] = 1.8
     data["vo3"][:] = 3.3 * 1.01                                       # 1 % high
     data["vo5"][:] = 5.0 - 0.1                                        # 2 % low
     data["io3"][:] = 1e-3
@@ -93,3 +98,12 @@ def test_one_burst_cycle_missing_fails(tmp_path):
     write(path, *record(bursts_5v0=1))
     with pytest.raises(MeasureError, match="burst"):
         regulation(path)
+
+
+def test_sequence_and_charges(figures):
+    values, _ = figures
+    assert values["t_cal_us"] == pytest.approx(20.0, abs=0.01)
+    assert values["t_ready_us"] == pytest.approx(40.0, abs=0.01)
+    assert values["spurious_charges"] == 0
+    assert values["repeated_charges"] == 0
+    assert values["ipk_max_ma"] == pytest.approx(100.0, rel=0.01)

@@ -25,10 +25,11 @@ C {sky130_stdcells/or2_1.sym} 200 0 0 0 {name=Xsag prefix=sky130_fd_sc_hd__ VGND
 C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=sag3v3}
 C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=sag5v0}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l0_X lab=sagany}
-C {sky130_stdcells/nor3_1.sym} 620 0 0 0 {name=Xquiet prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 560 -40 0 1 {name=l1_A lab=pd}
-C {devices/lab_pin.sym} 560 0 0 1 {name=l1_B lab=done3v3}
-C {devices/lab_pin.sym} 560 40 0 1 {name=l1_C lab=done5v0}
+C {sky130_stdcells/nor4_1.sym} 620 0 0 0 {name=Xquiet prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 -60 0 1 {name=l1_A lab=pd}
+C {devices/lab_pin.sym} 560 -20 0 1 {name=l1_B lab=done3v3}
+C {devices/lab_pin.sym} 560 20 0 1 {name=l1_C lab=done5v0}
+C {devices/lab_pin.sym} 560 60 0 1 {name=l1_D lab=restq}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l1_Y lab=quiet}
 C {sky130_stdcells/and4_1.sym} 1040 0 0 0 {name=Xstart prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 980 -60 0 1 {name=l2_A lab=ready}
@@ -63,7 +64,7 @@ C {devices/lab_pin.sym} 1400 140 0 1 {name=l9_A lab=act}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l9_B lab=chgend}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=l9_X lab=eset}
 C {sky130_stdcells/nor2_1.sym} 1880 160 0 0 {name=Xe prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1820 140 0 1 {name=l10_A lab=actqb}
+C {devices/lab_pin.sym} 1820 140 0 1 {name=l10_A lab=startd}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=l10_B lab=eqb}
 C {devices/lab_pin.sym} 1940 160 0 0 {name=l10_Y lab=e}
 C {sky130_stdcells/nor2_1.sym} 2300 160 0 0 {name=Xeq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
@@ -242,3 +243,20 @@ C {devices/lab_pin.sym} 240 1440 0 0 {name=l54_Y lab=t3q}
 C {sky130_stdcells/inv_1.sym} 620 1440 0 0 {name=Xt3p prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 580 1440 0 1 {name=l55_A lab=t3q}
 C {devices/lab_pin.sym} 660 1440 0 0 {name=l55_Y lab=tmo3}
+C {sky130_fd_pr/res_high_po.sym} 1040 1600 0 0 {name=Rrest spiceprefix=X model=res_high_po W=0.35 L=75 mult=1}
+C {devices/lab_pin.sym} 1040 1630 0 0 {name=l60_M lab=actb}
+C {devices/lab_pin.sym} 1040 1570 0 0 {name=l60_P lab=restc}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=l60_B lab=vss}
+T {100 ns off-time, so sw rings down before the next charge} 1110 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1600 0 0 {name=Crest spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 1460 1570 0 0 {name=l61_c0 lab=restc}
+C {devices/lab_pin.sym} 1460 1630 0 0 {name=l61_c1 lab=vss}
+T {2 pF} 1530 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1600 0 0 {name=MNrest spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1900 1570 0 0 {name=l62_D lab=restc}
+C {devices/lab_pin.sym} 1860 1600 0 1 {name=l62_G lab=act}
+C {devices/lab_pin.sym} 1900 1630 0 0 {name=l62_S lab=vss}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l62_B lab=vss}
+C {sky130_stdcells/inv_1.sym} 2300 1600 0 0 {name=Xrest prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 1600 0 1 {name=l63_A lab=restc}
+C {devices/lab_pin.sym} 2340 1600 0 0 {name=l63_Y lab=restq}

@@ -21,6 +21,7 @@ C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=gp5v0}
 C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=gp3v3}
 C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=set5v0}
 C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=set3v3}
+C {devices/iopin.sym} -200 640 0 0 {name=p17 lab=sw}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNlsi spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l0_D lab=lsb}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l0_G lab=lson}
@@ -140,23 +141,29 @@ C {devices/lab_pin.sym} 1480 480 0 0 {name=l21_B lab=vgd}
 C {devices/capa.sym} 1880 480 0 0 {name=Cwvgd value=0.3p m=1}
 C {devices/lab_pin.sym} 1880 450 0 0 {name=l22_p lab=vgd}
 C {devices/lab_pin.sym} 1880 510 0 0 {name=l22_m lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 480 0 0 {name=MNdet spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1}
-C {devices/lab_pin.sym} 2320 450 0 0 {name=l23_D lab=gnlow}
-C {devices/lab_pin.sym} 2280 480 0 1 {name=l23_G lab=gn}
-C {devices/lab_pin.sym} 2320 510 0 0 {name=l23_S lab=pgnd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 480 0 0 {name=MNdet spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1}
+C {devices/lab_pin.sym} 2320 450 0 0 {name=l23_D lab=swlo}
+C {devices/lab_pin.sym} 2280 480 0 1 {name=l23_G lab=sw}
+C {devices/lab_pin.sym} 2320 510 0 0 {name=l23_S lab=vss}
 C {devices/lab_pin.sym} 2320 480 0 0 {name=l23_B lab=vss}
-T {trips near 1 V on the falling gate} 2370 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 640 0 0 {name=MNdetl spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
-C {devices/lab_pin.sym} 220 610 0 0 {name=l24_D lab=gnlow}
-C {devices/lab_pin.sym} 180 640 0 1 {name=l24_G lab=lsh}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l24_S lab=vss}
-C {devices/lab_pin.sym} 220 640 0 0 {name=l24_B lab=vss}
-T {clears the node as soon as lson rises} 270 590 0 0 0.2 0.2 {}
+T {trips as sw passes 0.8 V, off at 0.1 V in the charge} 2370 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 640 0 0 {name=MPdet spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
-C {devices/lab_pin.sym} 640 670 0 0 {name=l25_D lab=gnlow}
-C {devices/lab_pin.sym} 600 640 0 1 {name=l25_G lab=lsh}
+C {devices/lab_pin.sym} 640 670 0 0 {name=l25_D lab=swlo}
+C {devices/lab_pin.sym} 600 640 0 1 {name=l25_G lab=lshf}
 C {devices/lab_pin.sym} 640 610 0 0 {name=l25_S lab=out5v0}
 C {devices/lab_pin.sym} 640 640 0 0 {name=l25_B lab=out5v0}
+T {precharge in the charge, weaker than MNdet} 690 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 640 0 0 {name=MNswhi spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l24_D lab=swhi}
+C {devices/lab_pin.sym} 180 640 0 1 {name=l24_G lab=swlo}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l24_S lab=vss}
+C {devices/lab_pin.sym} 220 640 0 0 {name=l24_B lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2720 480 0 0 {name=MPswhi spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1}
+C {devices/lab_pin.sym} 2740 510 0 0 {name=l23b_D lab=swhi}
+C {devices/lab_pin.sym} 2700 480 0 1 {name=l23b_G lab=swlo}
+C {devices/lab_pin.sym} 2740 450 0 0 {name=l23b_S lab=out5v0}
+C {devices/lab_pin.sym} 2740 480 0 0 {name=l23b_B lab=out5v0}
+T {strong pull-up, so swhi rises early in the swlo fall} 2790 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 640 0 0 {name=MNoff5 spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
 C {devices/lab_pin.sym} 1060 610 0 0 {name=l26_D lab=off5b}
 C {devices/lab_pin.sym} 1020 640 0 1 {name=l26_G lab=off5v0}
@@ -189,7 +196,7 @@ C {devices/lab_pin.sym} 640 830 0 0 {name=l31_S lab=vss}
 C {devices/lab_pin.sym} 640 800 0 0 {name=l31_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 800 0 0 {name=MNpon5a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
 C {devices/lab_pin.sym} 1060 770 0 0 {name=l32_D lab=pon5b}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l32_G lab=gnlow}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l32_G lab=swhi}
 C {devices/lab_pin.sym} 1060 830 0 0 {name=l32_S lab=pon5m1}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l32_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 800 0 0 {name=MNpon5b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
@@ -199,12 +206,12 @@ C {devices/lab_pin.sym} 1480 830 0 0 {name=l33_S lab=pon5m2}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l33_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 800 0 0 {name=MNpon5c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
 C {devices/lab_pin.sym} 1900 770 0 0 {name=l34_D lab=pon5m2}
-C {devices/lab_pin.sym} 1860 800 0 1 {name=l34_G lab=lshb}
+C {devices/lab_pin.sym} 1860 800 0 1 {name=l34_G lab=lshf}
 C {devices/lab_pin.sym} 1900 830 0 0 {name=l34_S lab=vss}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l34_B lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 800 0 0 {name=MPpon5a spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 2320 830 0 0 {name=l35_D lab=pon5b}
-C {devices/lab_pin.sym} 2280 800 0 1 {name=l35_G lab=gnlow}
+C {devices/lab_pin.sym} 2280 800 0 1 {name=l35_G lab=swhi}
 C {devices/lab_pin.sym} 2320 770 0 0 {name=l35_S lab=out5v0}
 C {devices/lab_pin.sym} 2320 800 0 0 {name=l35_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 960 0 0 {name=MPpon5b spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
@@ -214,12 +221,12 @@ C {devices/lab_pin.sym} 220 930 0 0 {name=l36_S lab=out5v0}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l36_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 960 0 0 {name=MPpon5c spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 640 990 0 0 {name=l37_D lab=pon5b}
-C {devices/lab_pin.sym} 600 960 0 1 {name=l37_G lab=lshb}
+C {devices/lab_pin.sym} 600 960 0 1 {name=l37_G lab=lshf}
 C {devices/lab_pin.sym} 640 930 0 0 {name=l37_S lab=out5v0}
 C {devices/lab_pin.sym} 640 960 0 0 {name=l37_B lab=out5v0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 960 0 0 {name=MNset5a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 1060 930 0 0 {name=l38_D lab=set5b}
-C {devices/lab_pin.sym} 1020 960 0 1 {name=l38_G lab=gnlow}
+C {devices/lab_pin.sym} 1020 960 0 1 {name=l38_G lab=swhi}
 C {devices/lab_pin.sym} 1060 990 0 0 {name=l38_S lab=set5m}
 C {devices/lab_pin.sym} 1060 960 0 0 {name=l38_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 960 0 0 {name=MNset5b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
@@ -229,7 +236,7 @@ C {devices/lab_pin.sym} 1480 990 0 0 {name=l39_S lab=vss}
 C {devices/lab_pin.sym} 1480 960 0 0 {name=l39_B lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 960 0 0 {name=MPset5a spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
 C {devices/lab_pin.sym} 1900 990 0 0 {name=l40_D lab=set5b}
-C {devices/lab_pin.sym} 1860 960 0 1 {name=l40_G lab=gnlow}
+C {devices/lab_pin.sym} 1860 960 0 1 {name=l40_G lab=swhi}
 C {devices/lab_pin.sym} 1900 930 0 0 {name=l40_S lab=out5v0}
 C {devices/lab_pin.sym} 1900 960 0 0 {name=l40_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 960 0 0 {name=MPset5b spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
@@ -279,7 +286,7 @@ C {devices/lab_pin.sym} 640 1310 0 0 {name=l49_S lab=vss}
 C {devices/lab_pin.sym} 640 1280 0 0 {name=l49_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1280 0 0 {name=MNpon3a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
 C {devices/lab_pin.sym} 1060 1250 0 0 {name=l50_D lab=pon3b}
-C {devices/lab_pin.sym} 1020 1280 0 1 {name=l50_G lab=gnlow}
+C {devices/lab_pin.sym} 1020 1280 0 1 {name=l50_G lab=swhi}
 C {devices/lab_pin.sym} 1060 1310 0 0 {name=l50_S lab=pon3m1}
 C {devices/lab_pin.sym} 1060 1280 0 0 {name=l50_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1280 0 0 {name=MNpon3b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
@@ -289,12 +296,12 @@ C {devices/lab_pin.sym} 1480 1310 0 0 {name=l51_S lab=pon3m2}
 C {devices/lab_pin.sym} 1480 1280 0 0 {name=l51_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1280 0 0 {name=MNpon3c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
 C {devices/lab_pin.sym} 1900 1250 0 0 {name=l52_D lab=pon3m2}
-C {devices/lab_pin.sym} 1860 1280 0 1 {name=l52_G lab=lshb}
+C {devices/lab_pin.sym} 1860 1280 0 1 {name=l52_G lab=lshf}
 C {devices/lab_pin.sym} 1900 1310 0 0 {name=l52_S lab=vss}
 C {devices/lab_pin.sym} 1900 1280 0 0 {name=l52_B lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 1280 0 0 {name=MPpon3a spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 2320 1310 0 0 {name=l53_D lab=pon3b}
-C {devices/lab_pin.sym} 2280 1280 0 1 {name=l53_G lab=gnlow}
+C {devices/lab_pin.sym} 2280 1280 0 1 {name=l53_G lab=swhi}
 C {devices/lab_pin.sym} 2320 1250 0 0 {name=l53_S lab=out5v0}
 C {devices/lab_pin.sym} 2320 1280 0 0 {name=l53_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1440 0 0 {name=MPpon3b spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
@@ -304,12 +311,12 @@ C {devices/lab_pin.sym} 220 1410 0 0 {name=l54_S lab=out5v0}
 C {devices/lab_pin.sym} 220 1440 0 0 {name=l54_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 1440 0 0 {name=MPpon3c spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 640 1470 0 0 {name=l55_D lab=pon3b}
-C {devices/lab_pin.sym} 600 1440 0 1 {name=l55_G lab=lshb}
+C {devices/lab_pin.sym} 600 1440 0 1 {name=l55_G lab=lshf}
 C {devices/lab_pin.sym} 640 1410 0 0 {name=l55_S lab=out5v0}
 C {devices/lab_pin.sym} 640 1440 0 0 {name=l55_B lab=out5v0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1440 0 0 {name=MNset3a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 1060 1410 0 0 {name=l56_D lab=set3b}
-C {devices/lab_pin.sym} 1020 1440 0 1 {name=l56_G lab=gnlow}
+C {devices/lab_pin.sym} 1020 1440 0 1 {name=l56_G lab=swhi}
 C {devices/lab_pin.sym} 1060 1470 0 0 {name=l56_S lab=set3m}
 C {devices/lab_pin.sym} 1060 1440 0 0 {name=l56_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1440 0 0 {name=MNset3b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
@@ -319,7 +326,7 @@ C {devices/lab_pin.sym} 1480 1470 0 0 {name=l57_S lab=vss}
 C {devices/lab_pin.sym} 1480 1440 0 0 {name=l57_B lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 1440 0 0 {name=MPset3a spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
 C {devices/lab_pin.sym} 1900 1470 0 0 {name=l58_D lab=set3b}
-C {devices/lab_pin.sym} 1860 1440 0 1 {name=l58_G lab=gnlow}
+C {devices/lab_pin.sym} 1860 1440 0 1 {name=l58_G lab=swhi}
 C {devices/lab_pin.sym} 1900 1410 0 0 {name=l58_S lab=out5v0}
 C {devices/lab_pin.sym} 1900 1440 0 0 {name=l58_B lab=out5v0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 1440 0 0 {name=MPset3b spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
@@ -487,3 +494,15 @@ C {devices/lab_pin.sym} 220 2430 0 0 {name=l90_D lab=gn}
 C {devices/lab_pin.sym} 180 2400 0 1 {name=l90_G lab=gn2}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l90_S lab=vgd}
 C {devices/lab_pin.sym} 220 2400 0 0 {name=l90_B lab=vgd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 640 0 0 {name=MNlsf spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 2740 610 0 0 {name=l91_D lab=lshf}
+C {devices/lab_pin.sym} 2700 640 0 1 {name=l91_G lab=lsh}
+C {devices/lab_pin.sym} 2740 670 0 0 {name=l91_S lab=vss}
+C {devices/lab_pin.sym} 2740 640 0 0 {name=l91_B lab=vss}
+T {fast copy of the slow latch output lshb} 2790 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3140 640 0 0 {name=MPlsf spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1}
+C {devices/lab_pin.sym} 3160 670 0 0 {name=l92_D lab=lshf}
+C {devices/lab_pin.sym} 3120 640 0 1 {name=l92_G lab=lsh}
+C {devices/lab_pin.sym} 3160 610 0 0 {name=l92_S lab=out5v0}
+C {devices/lab_pin.sym} 3160 640 0 0 {name=l92_B lab=out5v0}
+T {drives both release NANDs and the precharge} 3210 590 0 0 0.2 0.2 {}

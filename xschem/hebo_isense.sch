@@ -31,11 +31,11 @@ C {devices/lab_pin.sym} 1040 30 0 0 {name=l2_M lab=vref}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l2_P lab=thr}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l2_B lab=vss}
 T {2 uA from vref while enabled} 1110 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 0 0 0 {name=RB spiceprefix=X model=res_high_po W=0.35 L=12.1 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 0 0 0 {name=RB spiceprefix=X model=res_high_po W=0.35 L=9.7 mult=1}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l3_M lab=thr}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l3_P lab=thrlo}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l3_B lab=vss}
-T {ratio sets 25 mV} 1530 -50 0 0 0.2 0.2 {}
+T {trips near 88 mA, so the 30 ns comparator delay ends the charge near 100 mA} 1530 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MNthr spiceprefix=X model=nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l4_D lab=thrlo}
 C {devices/lab_pin.sym} 1860 0 0 1 {name=l4_G lab=isen}

@@ -21,18 +21,18 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l0_G lab=gn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l0_S lab=pgnd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l0_B lab=vss}
 T {0.75 ohm at tt with 5 V gate drive} 270 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 0 0 0 {name=MP5 spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=3200 nf=320 ad=464 as=466.9 pd=3292.8 ps=3313.4 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 0 0 0 {name=MP5 spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=3200 nf=320 ad=0 as=466.9 pd=0 ps=3313.4 mult=1}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l1_D lab=sw}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l1_G lab=gp5v0}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l1_S lab=out5v0}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l1_B lab=out5v0}
-T {1.6 ohm at tt with 5 V gate drive} 690 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MP3 spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4400 nf=440 ad=638 as=640.9 pd=4527.6 ps=4548.2 mult=1}
+T {1.6 ohm at tt with 5 V gate drive, drain junction in Q5} 690 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MP3 spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4400 nf=440 ad=0 as=640.9 pd=0 ps=4548.2 mult=1}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l2_D lab=sw}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l2_G lab=gp3v3}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l2_S lab=out3v3}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l2_B lab=vmax3}
-T {1.6 ohm at tt with 3.3 V gate drive} 1110 -50 0 0 0.2 0.2 {}
+T {1.6 ohm at tt with 3.3 V gate drive, drain junction in Q3} 1110 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 0 0 0 {name=MSS spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1}
 C {devices/lab_pin.sym} 1480 30 0 0 {name=l3_D lab=vmax3}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l3_G lab=out3v3}
@@ -61,3 +61,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 160 0 0 {name=CW spiceprefix=X model=cap_m
 C {devices/lab_pin.sym} 620 130 0 0 {name=l7_c0 lab=ibwell}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l7_c1 lab=out3v3}
 T {5 pF, ten times Cgs of XMW} 690 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1040 160 0 0 {name=Q5 model=pnp_05v5_W3p40L3p40 m=40 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l8_E lab=sw}
+C {devices/lab_pin.sym} 1020 160 0 1 {name=l8_B lab=out5v0}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l8_C lab=vss}
+T {MP5 drain in its well, 464 um2 as 40 units of 11.6} 1110 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1460 160 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=55 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 130 0 0 {name=l9_E lab=sw}
+C {devices/lab_pin.sym} 1440 160 0 1 {name=l9_B lab=vmax3}
+C {devices/lab_pin.sym} 1480 190 0 0 {name=l9_C lab=vss}
+T {MP3 drain in its well, 638 um2 as 55 units} 1530 110 0 0 0.2 0.2 {}

@@ -319,15 +319,50 @@ C {devices/lab_pin.sym} 220 1470 0 0 {name=l54_D lab=hs}
 C {devices/lab_pin.sym} 180 1440 0 1 {name=l54_G lab=henb}
 C {devices/lab_pin.sym} 220 1410 0 0 {name=l54_S lab=hsp}
 C {devices/lab_pin.sym} 220 1440 0 0 {name=l54_B lab=vh}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1440 0 0 {name=MHS spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1440 0 0 {name=MHS spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1}
 C {devices/lab_pin.sym} 640 1410 0 0 {name=l55_D lab=trims}
 C {devices/lab_pin.sym} 600 1440 0 1 {name=l55_G lab=hs}
 C {devices/lab_pin.sym} 640 1470 0 0 {name=l55_S lab=hx}
 C {devices/lab_pin.sym} 640 1440 0 0 {name=l55_B lab=vss}
-T {closes only while cmp is low} 690 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1440 0 0 {name=MHC spiceprefix=X model=nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+T {steers the tail to trims while cmp is low, minimum length for little gate charge} 690 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1440 0 0 {name=MHC spiceprefix=X model=nfet_g5v0d10v5 L=12 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 1060 1410 0 0 {name=l56_D lab=hx}
 C {devices/lab_pin.sym} 1020 1440 0 1 {name=l56_G lab=vbn}
 C {devices/lab_pin.sym} 1060 1470 0 0 {name=l56_S lab=vss}
 C {devices/lab_pin.sym} 1060 1440 0 0 {name=l56_B lab=vss}
-T {2 uA, about 13 mV on the rising trip} 1110 1390 0 0 0.2 0.2 {}
+T {0.66 uA tail, 48 um2 so the hysteresis follows MBN, not its own mismatch} 1110 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1440 0 0 {name=MHR spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1}
+C {devices/lab_pin.sym} 1480 1410 0 0 {name=l57_D lab=trimr}
+C {devices/lab_pin.sym} 1440 1440 0 1 {name=l57_G lab=hr}
+C {devices/lab_pin.sym} 1480 1470 0 0 {name=l57_S lab=hx}
+C {devices/lab_pin.sym} 1480 1440 0 0 {name=l57_B lab=vss}
+T {matched to MHS, holds the tail on trimr while cmp is high and in cal} 1530 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1440 0 0 {name=MHK spiceprefix=X model=nfet_g5v0d10v5 L=12 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1900 1410 0 0 {name=l58_D lab=trims}
+C {devices/lab_pin.sym} 1860 1440 0 1 {name=l58_G lab=vbn}
+C {devices/lab_pin.sym} 1900 1470 0 0 {name=l58_S lab=vss}
+C {devices/lab_pin.sym} 1900 1440 0 0 {name=l58_B lab=vss}
+T {matched to MHC, balances trimr so the falling trip keeps the cal trim} 1950 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 1440 0 0 {name=MHIN spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 2320 1410 0 0 {name=l59_D lab=hr}
+C {devices/lab_pin.sym} 2280 1440 0 1 {name=l59_G lab=hs}
+C {devices/lab_pin.sym} 2320 1470 0 0 {name=l59_S lab=vss}
+C {devices/lab_pin.sym} 2320 1440 0 0 {name=l59_B lab=vss}
+T {hr is the complement of hs} 2370 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1600 0 0 {name=MHIP spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l60_D lab=hr}
+C {devices/lab_pin.sym} 180 1600 0 1 {name=l60_G lab=hs}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l60_S lab=vh}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l60_B lab=vh}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1600 0 0 {name=MHDS spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1}
+C {devices/lab_pin.sym} 640 1570 0 0 {name=l61_D lab=trims}
+C {devices/lab_pin.sym} 600 1600 0 1 {name=l61_G lab=hr}
+C {devices/lab_pin.sym} 640 1630 0 0 {name=l61_S lab=trims}
+C {devices/lab_pin.sym} 640 1600 0 0 {name=l61_B lab=vss}
+T {dummy as MHR, so each hr edge kicks trims and trimr alike} 690 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1600 0 0 {name=MHDR spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1}
+C {devices/lab_pin.sym} 1060 1570 0 0 {name=l62_D lab=trimr}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=l62_G lab=hs}
+C {devices/lab_pin.sym} 1060 1630 0 0 {name=l62_S lab=trimr}
+C {devices/lab_pin.sym} 1060 1600 0 0 {name=l62_B lab=vss}
+T {dummy as MHS, so each hs edge kicks trims and trimr alike} 1110 1550 0 0 0.2 0.2 {}

@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# pulses.py  charges of the sequencer and their peaks
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from .waveform import MeasureError, at, crossings
+
+
+def charges(time, lson, rail):
+    """Start and end of every complete charge (lson high)."""
+    starts = crossings(time, lson, 0.5 * rail, +1)
+    ends = crossings(time, lson, 0.5 * rail, -1)
+    pairs = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            pairs.append((start, later[0]))
+    if not pairs:
+        return np.empty(0), np.empty(0)
+    begin, end = np.array(pairs).T
+    return begin, end
+
+
+def spurious(time, starts, sag3, sag5, rail, lead=5e-9):
+    """Charges that start while neither output is sagged."""
+    before = np.asarray(starts) - lead
+    sagged = (at(time, sag3, before) > 0.5 * rail) | (at(time, sag5, before) > 0.5 * rail)
+    return int(np.count_nonzero(~sagged))
+
+
+def repeated(time, starts, act, rail):
+    """Charges beyond the first inside one pulse-active interval."""
+    rises = crossings(time, act, 0.5 * rail, +1)
+    owner = np.searchsorted(rises, np.asarray(starts), side="right") - 1
+    if np.any(owner < 0):
+        raise MeasureError("a charge starts before the first pulse")
+    _, counts = np.unique(owner, return_counts=True)
+    return int(np.sum(counts - 1))
+
+
+def peaks(time, current, starts, ends, tail=10e-9):
+    """Highest inductor current of each charge, up to tail after its end."""
+    values = []
+    for start, end in zip(starts, ends):
+        keep = (time >= start) & (time <= end + tail)
+        if not np.any(keep):
+            raise MeasureError(f"no point inside the charge at {start:g} s")
+        values.append(current[keep].max())
+    return np.array(values)

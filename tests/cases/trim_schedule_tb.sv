@@ -1,0 +1,55 @@
+// -----------------------------------------------------------------------------
+// trim_schedule_tb.sv  cal and ready times of the trim RTL
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`default_nettype none
+
+module trim_schedule_tb;
+
+    // Clock and pd as in the ZCD trim testbench: first rising edge at 250 ns,
+    // 1 MHz, pd falling at 1000 ns.
+    logic       clk = 1'b0;
+    logic       pd  = 1'b1;
+    logic       cal;
+    logic       ready;
+    logic [3:0] trim3v3;
+    logic [3:0] trim5v0;
+
+    always begin
+        #250 clk = 1'b1;
+        #500 clk = 1'b0;
+        #250;
+    end
+
+    initial #1000 pd = 1'b0;
+
+    hebo_trim_cosim dut (
+        .clk     (clk),
+        .pd      (pd),
+        .cmp3v3  (1'b0),
+        .cmp5v0  (1'b1),
+        .cal     (cal),
+        .ready   (ready),
+        .trim3v3 (trim3v3),
+        .trim5v0 (trim5v0)
+    );
+
+    // Times in us
+    initial begin
+        @(posedge cal);
+        $display("t_cal_us = %.4f", $realtime / 1000.0);
+        @(posedge ready);
+        $display("t_ready_us = %.4f", $realtime / 1000.0);
+        $display("trim3v3 = %0d trim5v0 = %0d", trim3v3, trim5v0);
+        $finish;
+    end
+
+    initial begin
+        #100000;
+        $display("error: ready never rose");
+        $finish;
+    end
+
+endmodule
+
+`default_nettype wire
