@@ -13,7 +13,7 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl synth views test signoff check bench regulation clean
+.PHONY: all netlists rtl synth views test signoff check bench regulation step-check clean
 
 all: views
 
@@ -43,6 +43,12 @@ bench: views
 
 regulation: views
 	signoff sim signoff/hebo.toml regulation --corner $(CORNER)
+
+# First ten pulses at the bench's own step against a fixed 0.1 ns step
+step-check: views
+	signoff sim signoff/hebo.toml step_check --corner tt --at maxstep=1e-7,1e-10 --out build/step_check
+	$(PYTHON) tools/compare_steps.py build/step_check/spec/step_check/*1e-07/step_check.txt \
+	  build/step_check/spec/step_check/*1e-10/step_check.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

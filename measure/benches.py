@@ -7,13 +7,17 @@ import re
 import numpy as np
 
 from . import efficiency, pulses, settling, supply, turnoff
-from .waveform import MeasureError, crossings, load, window
+from .waveform import MeasureError, crossings, load, lowpass, window
 
 TARGET_3V3 = 3.3
 TARGET_5V0 = 5.0
 OUTPUT_CAPACITANCE = 2.2e-6
 TIMEOUT_3V3 = 700e-9
 TIMEOUT_5V0 = 300e-9
+
+# Output error is read through a 20 MHz bandwidth limit, as ripple is on the
+# bench. The unfiltered worst case is printed beside it.
+RIPPLE_BANDWIDTH = 20e6
 
 
 def cpu_seconds(log_path):
@@ -66,9 +70,13 @@ def regulation(path):
     part = window(data, begin, time[-1])
 
     figures = {}
-    error3 = np.max(np.abs(part["vo3"] - TARGET_3V3)) / TARGET_3V3
-    error5 = np.max(np.abs(part["vo5"] - TARGET_5V0)) / TARGET_5V0
-    figures["vout_error_pct"] = 100.0 * max(error3, error5)
+    errors = {}
+    for name, target in (("vo3", TARGET_3V3), ("vo5", TARGET_5V0)):
+        limited = lowpass(part["time"], part[name], RIPPLE_BANDWIDTH)
+        errors[name] = (np.max(np.abs(limited - target)) / target,
+                        np.max(np.abs(part[name] - target)) / target)
+    figures["vout_error_pct"] = 100.0 * max(errors["vo3"][0], errors["vo5"][0])
+    figures["vout_peak_error_pct"] = 100.0 * max(errors["vo3"][1], errors["vo5"][1])
     figures["vout_3v3_mean_v"] = float(np.mean(part["vo3"]))
     figures["vout_5v0_mean_v"] = float(np.mean(part["vo5"]))
 

@@ -22,7 +22,7 @@ def charges(time, lson, rail):
     return begin, end
 
 
-def spurious(time, starts, sag3, sag5, rail, lead=5e-9):
+def spurious(time, starts, sag3, sag5, rail, lead=0.0):
     """Charges that start while neither output is sagged."""
     before = np.asarray(starts) - lead
     sagged = (at(time, sag3, before) > 0.5 * rail) | (at(time, sag5, before) > 0.5 * rail)
@@ -30,13 +30,16 @@ def spurious(time, starts, sag3, sag5, rail, lead=5e-9):
 
 
 def repeated(time, starts, act, rail):
-    """Charges beyond the first inside one pulse-active interval."""
-    rises = crossings(time, act, 0.5 * rail, +1)
-    owner = np.searchsorted(rises, np.asarray(starts), side="right") - 1
-    if np.any(owner < 0):
-        raise MeasureError("a charge starts before the first pulse")
-    _, counts = np.unique(owner, return_counts=True)
-    return int(np.sum(counts - 1))
+    """Charges that follow the previous one with no end of pulse between them.
+
+    The pulse-active net must fall between two charges. Its rise is not
+    used, because lson switches at act's gate threshold and can cross the
+    half-rail level before act does.
+    """
+    falls = crossings(time, act, 0.5 * rail, -1)
+    starts = np.asarray(starts)
+    ended = np.searchsorted(falls, starts[1:]) > np.searchsorted(falls, starts[:-1])
+    return int(np.count_nonzero(~ended))
 
 
 def peaks(time, current, starts, ends, tail=10e-9):

@@ -70,3 +70,27 @@ def window(data, start, stop):
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"the window {start:g} to {stop:g} s holds fewer than two points")
     return {name: column[keep] for name, column in data.items()}
+
+
+def lowpass(time, values, bandwidth):
+    """First-order low-pass response, as an oscilloscope's bandwidth limit.
+
+    The input is taken as linear between samples, so the result does not
+    depend on how the simulator placed its time points. Repeated time
+    points keep the previous output.
+    """
+    if bandwidth <= 0:
+        raise ValueError("bandwidth must be positive")
+    tau = 1.0 / (2.0 * np.pi * bandwidth)
+    step = np.diff(time)
+    decay = np.exp(-step / tau)
+    ramp = np.ones_like(step)
+    moving = step > 0
+    ramp[moving] = (1.0 - decay[moving]) * tau / step[moving]
+    result = np.empty_like(values, dtype=float)
+    result[0] = values[0]
+    for k in range(1, len(values)):
+        rise = values[k] - values[k - 1]
+        result[k] = (decay[k - 1] * result[k - 1] + values[k] - decay[k - 1] * values[k - 1]
+                     - rise * ramp[k - 1])
+    return result

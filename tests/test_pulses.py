@@ -63,11 +63,17 @@ def test_second_charge_in_one_pulse_is_repeated():
     assert pulses.repeated(time, starts, act, RAIL) == 1
 
 
-def test_charge_before_any_pulse_fails():
-    time, lson, act, sag, current = train([2e-6], [(4e-6, 5e-6)], [(1e-6, 8e-6)], [0.1])
+def test_charge_ahead_of_its_act_edge_is_not_repeated():
+    time, lson, act, sag, current = train([2e-6, 6e-6], [(2.001e-6, 3e-6), (6.001e-6, 7e-6)],
+                                          [(1e-6, 8e-6)], [0.1, 0.1])
     starts, _ = pulses.charges(time, lson, RAIL)
-    with pytest.raises(MeasureError):
-        pulses.repeated(time, starts, act, RAIL)
+    assert pulses.repeated(time, starts, act, RAIL) == 0
+
+
+def test_sag_that_rises_with_the_charge_counts():
+    time, lson, act, sag, current = train([2e-6], [(2e-6, 3e-6)], [(1.999e-6, 8e-6)], [0.1])
+    starts, _ = pulses.charges(time, lson, RAIL)
+    assert pulses.spurious(time, starts, sag, np.zeros_like(sag), RAIL) == 0
 
 
 def test_unfinished_charge_is_not_counted():

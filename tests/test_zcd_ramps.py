@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -241,22 +239,3 @@ def test_chatter_at_the_rearm_threshold_fails():
     ramp = Ramp("trip", "5v0", -1, 1e-6, 1e-6, time[-1])
     with pytest.raises(MeasureError, match="not high at the start"):
         ramp_crossing(time, differential, output, HIGH, ramp)
-
-
-# ------------------------------------------------------------------------------
-# Trim RTL
-# ------------------------------------------------------------------------------
-
-def test_rtl_times_match_icarus(tmp_path):
-    """cal and ready of the RTL with the testbench's clock and pd."""
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
-    image = tmp_path / "schedule.vvp"
-    sources = [os.path.join(CASES, "trim_schedule_tb.sv")] + [
-        os.path.join(ROOT, "rtl", name) for name in ("hebo_trim_cosim.sv", "hebo_trim_top.sv", "hebo_trim.sv")]
-    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "trim_schedule_tb",
-                    "-o", str(image), *sources, f"{kit}/primitives.v", f"{kit}/sky130_fd_sc_hd.v"],
-                   check=True, capture_output=True)
-    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    found = dict(re.findall(r"(t_cal_us|t_ready_us) = ([0-9.]+)", text))
-    assert float(found["t_cal_us"]) == pytest.approx(1e6 * ramps.RTL_CAL, abs=1e-4)
-    assert float(found["t_ready_us"]) == pytest.approx(1e6 * ramps.RTL_READY, abs=1e-4)

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1860 0 0 1 {name=l4_G lab=sw}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l4_S lab=out3v3}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l4_B lab=vmax3}
 T {holds the well while sw is low} 1950 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=MW spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=MW spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=800 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 mult=1}
 C {devices/lab_pin.sym} 2320 30 0 0 {name=l5_D lab=vmax3}
 C {devices/lab_pin.sym} 2280 0 0 1 {name=l5_G lab=ibwell}
 C {devices/lab_pin.sym} 2320 -30 0 0 {name=l5_S lab=sw}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 220 190 0 0 {name=l6_D lab=ibwell}
 C {devices/lab_pin.sym} 180 160 0 1 {name=l6_G lab=ibwell}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l6_S lab=out3v3}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l6_B lab=vmax3}
-T {1:4 replica of XMW} 270 110 0 0 0.2 0.2 {}
+T {1:8 replica of XMW} 270 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 160 0 0 {name=CW spiceprefix=X model=cap_mim_m3_1 W=50 L=50 MF=1}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l7_c0 lab=ibwell}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l7_c1 lab=out3v3}

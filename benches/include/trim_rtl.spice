@@ -59,8 +59,10 @@ Xb50    t50_a   vss vss vin vin trim5v0_0  sky130_fd_sc_hd__buf_2
 * The buffers set the analog edges, so the bridges add only 10 ps. The flop
 * clock-to-output delay of about 0.3 ns stands in the d_cosim delay. The
 * 1.8 mA into 1 kohm suits every supply corner because the output buffers
-* restore the vin rail.
-.model trim_adc  adc_bridge (in_low=0.6 in_high=1.0 rise_delay=10p fall_delay=10p)
+* restore the vin rail. The input bridges have one threshold, because a time
+* step that ends between two thresholds gives an unknown state, and Icarus
+* counts both 0 to x and x to 1 as rising clock edges.
+.model trim_adc  adc_bridge (in_low=0.8 in_high=0.8 rise_delay=10p fall_delay=10p)
 .model trim_vvp  d_cosim    (simulation="ivlng" sim_args=["$ROOT/build/hebo_trim.vvp"]
 +                            delay=0.3n)
 .model trim_dac  dac_bridge (out_low=0 out_high=1.8m out_undef=0.9m t_rise=100p t_fall=100p)

@@ -6,22 +6,32 @@
 
 module trim_schedule_tb;
 
-    // Clock and pd as in the ZCD trim testbench: first rising edge at 250 ns,
-    // 1 MHz, pd falling at 1000 ns.
+    // Clock and pd of a testbench: first rising clock edge and pd fall in ns,
+    // by default those of the ZCD trim testbench. The clock runs at 1 MHz.
     logic       clk = 1'b0;
     logic       pd  = 1'b1;
+    real        first_edge_ns = 250.0;
+    real        pd_fall_ns    = 1000.0;
     logic       cal;
     logic       ready;
     logic [3:0] trim3v3;
     logic [3:0] trim5v0;
 
-    always begin
-        #250 clk = 1'b1;
-        #500 clk = 1'b0;
-        #250;
+    initial begin
+        void'($value$plusargs("first_edge_ns=%f", first_edge_ns));
+        void'($value$plusargs("pd_fall_ns=%f", pd_fall_ns));
+        fork
+            begin
+                #(first_edge_ns);
+                forever begin
+                    clk = 1'b1;
+                    #500 clk = 1'b0;
+                    #500;
+                end
+            end
+            #(pd_fall_ns) pd = 1'b0;
+        join
     end
-
-    initial #1000 pd = 1'b0;
 
     hebo_trim_cosim dut (
         .clk     (clk),
