@@ -26,13 +26,15 @@ Rload3     l3       0        {3.3/iload_3v3}
 Vio5       o5       l5       0
 Rload5     l5       0        {5.0/iload_5v0}
 
-* Outputs precharged by the bench until 1.5 us, because the operating point
-* of the converter with free outputs is its unpowered state
+* Outputs held by the bench until just before ready, a little above the
+* comparators' upper thresholds, so the window opens on regulation rather
+* than on the recovery from the droop of the trim search, and because the
+* operating point of the converter with free outputs is its unpowered state
 Spre3      o3       pre3     prectl   0        precharge
 Spre5      o5       pre5     prectl   0        precharge
-Vpre3      pre3     0        3.3
-Vpre5      pre5     0        5.0
-Vprectl    prectl   0        pwl(0 1.8 1.5u 1.8 1.51u 0)
+Vpre3      pre3     0        3.32
+Vpre5      pre5     0        5.025
+Vprectl    prectl   0        pwl(0 1.8 35.5u 1.8 35.51u 0)
 .model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12
 
 * Reference, clock and wake-up. The clock stops after 39 cycles, once ready
@@ -49,9 +51,11 @@ Vvdd       vddref   0        {vdd}
 + v(xboard.xdut.lson) v(xboard.xdut.xctrl.act) v(xboard.xdut.cal) v(xboard.sw)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. The tolerances and KLU are
-* the measured settings of the whole-circuit transient. The pacer keeps steps
-* inside a pulse at 0.5 ns, so the 100 ns limit applies only between pulses.
-.option rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* the measured settings of the whole-circuit transient. xmu 0.4 damps the
+* trapezoidal ringing that set the sequencer's latches at rest after long
+* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, so the 100 ns
+* limit applies only between pulses.
+.option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 2n {tstop} 0 100n
 
 .control

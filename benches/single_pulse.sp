@@ -57,6 +57,7 @@ Cwset5     set5v0   vss      50f
 Vready     ready    0        {vdd}
 Vpd        pd_source 0       0
 Rpd        pd_source pd      50
+Cpad_pd    pd       vss      1p
 Vref       vref_source 0     1.2
 Rref       vref_source vref  1k
 Iisen      ibisen   0        1u

@@ -40,7 +40,7 @@ Vvdd       vddref   0        {vdd}
 .save v(o3) v(o5) v(ready) v(vddref) v(xboard.sw) i(l.xboard.xinductor.lmain)
 + v(xboard.xdut.lson) v(xboard.xdut.xctrl.act) v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0) v(xboard.out5v0)
-.option rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 2n 15u 0 {maxstep}
 
 .control

@@ -41,9 +41,11 @@ Vvdd       vddref   0        {vdd}
 + v(xboard.xdut.xctrl.act) v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) i(l.xboard.xinductor.lmain)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. The tolerances and KLU are
-* the measured settings of the whole-circuit transient. The pacer keeps steps
-* inside a pulse at 0.5 ns, so the 100 ns limit applies only between pulses.
-.option rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* the measured settings of the whole-circuit transient. xmu 0.4 damps the
+* trapezoidal ringing that set the sequencer's latches at rest after long
+* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, so the 100 ns
+* limit applies only between pulses.
+.option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 2n 230u 0 100n
 
 .control

@@ -131,11 +131,14 @@ The table below lists the findings of the first review.
      - A third switch feeds the sw-side input from the output in cal.
      - Bench zcd_trim.
 
-3. Second review
-================
+3. Review of the first circuit
+==============================
 
-A second reading of the plan and the specification found the cases below.
-They are worked through on transistors where the part exists.
+The first circuit on transistors was read as a design review would read it,
+with short runs of the single-pulse circuit on the whole-circuit board and of
+one failing mismatch sample. The table below lists what it found. Figures are
+from the schematic, from runs of the benches named in the last column through
+signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +150,118 @@ They are worked through on transistors where the part exists.
      - Fix
      - Covered by
    * - 16
+     - The dead time ended when MN's gate fell below about 1 V, but MN gives
+       up its current on its Miller plateau near 1.35 V and sw slews in
+       0.3 ns, so sw overshot out5v0 by 1.9 V before a high-side switch
+       turned on.
+     - serious
+     - The dead time ends on sw itself: a thick-oxide detector of sw, armed
+       by the end of the charge, takes the place of the gate-low signal.
+       The release NANDs take a fast copy of the level-shifted lson.
+     - Bench single_pulse prints the junction conduction time and the peak
+       of sw over the chosen output: 1.20 / 1.41 ns (tt, before the larger
+       well device), 1.00 / 1.18 ns (tt), 1.03 / 0.98 ns (ss), 1.04 /
+       1.39 ns (ff) for the 5.0 V / 3.3 V pulse, against 1.5 ns.
+   * - 17
+     - The whole-circuit board had no junction PNP, and the single-pulse
+       bench counted the drain junction twice.
+     - serious
+     - MP3's and MP5's drain junctions are the kit's pnp_05v5 inside
+       hebo_power (40 and 55 units), with the MOSFET drain areas at zero,
+       so every bench carries them once.
+     - Bench single_pulse prints the substrate charge a pulse (0.4 to
+       3.2 pC over the corners). Efficiency counts it as lost because it
+       returns through vss.
+   * - 18
+     - A 100 ns maximum step put the peak comparator and the sw edge inside
+       one step, which gave the 121 mA first peak and the cut releases.
+     - serious
+     - A bench-side pacer (benches/include/pacer.spice) holds every step
+       inside a pulse at 0.5 ns. The whole-circuit benches count charges
+       started with no output sagged and charges repeated inside a pulse.
+     - Figures spurious_charges and repeated_charges of the regulation and
+       wake-up benches; make step-check compares the first ten pulses with
+       a fixed 0.1 ns step (doc/step_check.rst).
+   * - 19
+     - ngspice forces trtol to 1 with any XSPICE device, so d_cosim
+       delivered clock edges again and cal rose at 12 us.
+     - serious
+     - set xtrtol=7 for every run (signoff/hebo.toml). The input bridges
+       have a single threshold, since a step inside a two-threshold band
+       gave an unknown clock that Icarus counted as a second edge.
+     - The regulation, wake-up and zcd_trim benches print t_cal_us and
+       t_ready_us. tests/test_trim_sequence.py gives the RTL's times in
+       Icarus for the same clock and pd (20.001 / 36.001 us for the
+       regulation bench, which printed 20.002 / 36.002 us at tt).
+   * - 20
+     - A new charge started as soon as a release ended, on top of any
+       current left, and the peaks ratcheted up.
+     - serious
+     - A 100 ns off-time timer in hebo_ctrl holds the next start until the
+       ring of sw has died down. The charge-over latch is now cleared by
+       the next start, so a short end of release can no longer restart the
+       charge inside the pulse.
+     - The regulation bench prints ipk_min_ma and ipk_max_ma.
+   * - 21
+     - The trip measurement took a chatter edge at the re-arm threshold for
+       the trip point.
+     - serious
+     - The ramps start 100 mV above the output after the comparator has
+       been high for 1 us, and a run with the comparator low at a ramp
+       start fails.
+     - Bench zcd_trim prints the edges in every ramp (one) and each
+       sample's hysteresis; tests/test_zcd_ramps.py.
+   * - 22
+     - The whole-circuit decks spent 2 s a microsecond idle and 25 s a
+       pulse.
+     - serious
+     - KLU with current-output bridges, abstol 1e-10, vntol 1e-5,
+       chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
+       a clock that stops after ready, and outputs held until ready in the
+       regulation bench.
+     - cpu_s of every bench.
+   * - 23
+     - The detector's hysteresis switch kicked charge against its own flip
+       and chattered at the re-arm threshold.
+     - moderate
+     - The hysteresis current is steered between the two branches, with
+       matched dummies on both.
+     - Bench zcd_trim (edges and hysteresis of 30 samples).
+   * - 24
+     - out3v3 rose during 5.0 V bursts while sw overshot past MP3's
+       lagging gate.
+     - moderate
+     - Follows from 16.
+     - Bench single_pulse prints the charge into out3v3 during a 5.0 V
+       pulse: 4.9 pC (tt), 8.9 pC (ss), 8.7 pC (ff), against 0.15 nC.
+   * - 25
+     - The trim image was found by a path relative to the run folder.
+     - moderate
+     - The deck names it from $ROOT.
+     - All runs of this work used --out folders of other depths.
+   * - 26
+     - The leaf schematics were written by a script from SPICE entries.
+     - rule
+     - The script and the entries are gone and the .sch files are the
+       sources.
+     - make netlists builds every netlist from the schematics alone.
+
+4. Cases of power-down and start-up
+===================================
+
+A further reading of the plan and the specification found the cases below.
+They are worked through on transistors where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
      - pd rising in the middle of a pulse forces the switches off with up to
        100 mA in the inductor, which then flows through MP5's junction
        (mostly into the substrate). The sequencer is not reset, so when pd
@@ -161,7 +276,7 @@ They are worked through on transistors where the part exists.
        101.9 mA and the gates were held at their rails, but the release was
        cut at its start and the pulses after the next wake-up reached
        163 mA. Open, listed as pd_midpulse in signoff/pending.
-   * - 17
+   * - 28
      - After a long sleep with load, out5v0 decays to about vin - 0.6 V. The
        MN driver, supplied from out5v0, then gives MN about 1.2 V of gate
        drive, the peak current is never reached, and without a charge
@@ -176,7 +291,7 @@ They are worked through on transistors where the part exists.
        1.0 V). MN's gate now reaches 1.8 V, the first charge ends on the
        peak detector at 100.6 mA and out5v0 rises, but later peaks grow to
        137 mA. Open, listed as cold_start_path in signoff/pending.
-   * - 18
+   * - 29
      - A signed sum of supply currents in power-down lets high-side leakage
        that leaves the held outputs and returns into vin cancel against the
        rest of the quiescent draw.
