@@ -22,10 +22,16 @@ def charges(time, lson, rail):
     return begin, end
 
 
-def spurious(time, starts, sag3, sag5, rail, lead=0.0):
-    """Charges that start while neither output is sagged."""
-    before = np.asarray(starts) - lead
-    sagged = (at(time, sag3, before) > 0.5 * rail) | (at(time, sag5, before) > 0.5 * rail)
+def spurious(time, starts, sag3, sag5, rail, share=0.3):
+    """Charges that start while neither output is sagged.
+
+    At light load a comparator output rises slowly, and the sequencer starts
+    as it passes the gate threshold, so a sag signal above share of the rail
+    at the start counts as sagged.
+    """
+    level = share * rail
+    starts = np.asarray(starts)
+    sagged = (at(time, sag3, starts) > level) | (at(time, sag5, starts) > level)
     return int(np.count_nonzero(~sagged))
 
 

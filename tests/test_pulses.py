@@ -81,3 +81,13 @@ def test_unfinished_charge_is_not_counted():
     lson[time > 19.9e-6] = RAIL
     starts, ends = pulses.charges(time, lson, RAIL)
     assert starts.size == 1 and ends.size == 1
+
+
+def test_slow_sag_edge_counts_once_it_nears_the_gate_threshold():
+    time, lson, act, sag, current = train([2e-6, 6e-6], [(2e-6, 3e-6), (6e-6, 7e-6)],
+                                          [(1e-6, 8e-6)], [0.1, 0.1])
+    starts, _ = pulses.charges(time, lson, RAIL)
+    slow = np.clip((time - 1.4e-6) / 1e-6, 0.0, 1.0) * RAIL
+    assert pulses.spurious(time, starts, slow, np.zeros_like(slow), RAIL) == 0
+    early = np.clip((time - 1.95e-6) / 1e-6, 0.0, 1.0) * RAIL
+    assert pulses.spurious(time, starts, early, np.zeros_like(early), RAIL) == 1

@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1400 140 0 1 {name=l9_A lab=act}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l9_B lab=chgend}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=l9_X lab=eset}
 C {sky130_stdcells/nor2_1.sym} 1880 160 0 0 {name=Xe prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1820 140 0 1 {name=l10_A lab=startd}
+C {devices/lab_pin.sym} 1820 140 0 1 {name=l10_A lab=eclr}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=l10_B lab=eqb}
 C {devices/lab_pin.sym} 1940 160 0 0 {name=l10_Y lab=e}
 C {sky130_stdcells/nor2_1.sym} 2300 160 0 0 {name=Xeq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
@@ -260,3 +260,8 @@ C {devices/lab_pin.sym} 1900 1600 0 0 {name=l62_B lab=vss}
 C {sky130_stdcells/inv_1.sym} 2300 1600 0 0 {name=Xrest prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 2260 1600 0 1 {name=l63_A lab=restc}
 C {devices/lab_pin.sym} 2340 1600 0 0 {name=l63_Y lab=restq}
+C {sky130_stdcells/nor2_1.sym} 2720 1600 0 0 {name=Xeclr prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2660 1580 0 1 {name=l64_A lab=act}
+C {devices/lab_pin.sym} 2660 1620 0 1 {name=l64_B lab=endany}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=l64_Y lab=eclr}
+T {charge-over latch cleared only at rest, once the end signals are gone} 2790 1550 0 0 0.2 0.2 {}

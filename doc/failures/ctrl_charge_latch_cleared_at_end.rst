@@ -14,7 +14,9 @@ charge of 101.6 mA started with no output sagged.
 
 Fix
 ---
-The charge-over latch is now cleared by startd, at the start of the next
-pulse. It holds endrel high until the detector's done falls, so the active
-latch always finishes its flip. At the next start it clears one gate delay
-ahead of act, so rel cannot rise with lson.
+The charge-over latch is now cleared only at rest, by act low and every
+end signal gone (a NOR of act and endany). It holds endrel high until the
+detector's done falls, so the active latch always finishes its flip, and it
+is already clear when the next pulse starts. A first fix cleared it from
+startd at the next start instead, which left it set through the idle time
+and is described in the note on the stale charge-over latch.
