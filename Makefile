@@ -41,8 +41,10 @@ build/netlist/%.spice: xschem/%.sch
 bench: views
 	signoff sim signoff/hebo.toml $(BENCH) --corner $(CORNER)
 
+# The main job, both outputs at 1 mA
 regulation: views
-	signoff sim signoff/hebo.toml regulation --corner $(CORNER)
+	signoff sim signoff/hebo.toml regulation --corner $(CORNER) \
+	  --at iload_3v3=1e-3 --at iload_5v0=1e-3 --out build/regulation
 
 # First ten pulses at the bench's own step against a fixed 0.1 ns step
 step-check: views

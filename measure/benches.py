@@ -149,8 +149,8 @@ def wakeup(path, band_pct=3.0, hold=20e-6):
     enable = crossings(time, data["pd"], 0.5 * rail, -1)
     if enable.size == 0:
         raise MeasureError("pd never fell")
-    channels = [(data["vo3"], TARGET_3V3, TARGET_3V3 * band_pct / 100),
-                (data["vo5"], TARGET_5V0, TARGET_5V0 * band_pct / 100)]
+    channels = [(lowpass(time, data["vo3"], RIPPLE_BANDWIDTH), TARGET_3V3, TARGET_3V3 * band_pct / 100),
+                (lowpass(time, data["vo5"], RIPPLE_BANDWIDTH), TARGET_5V0, TARGET_5V0 * band_pct / 100)]
     figures = {"t_settle_us": 1e6 * settling.settle_all(time, channels, enable[0], hold)}
     figures.update(sequence(data, rail))
     ready_at = 1e-6 * figures["t_ready_us"]
