@@ -54,19 +54,15 @@ def regulation(path):
     if ready_at.size == 0:
         raise MeasureError("ready never rose")
 
-    # Window from the first burst start of the later output after ready
-    starts = {}
+    # Window from ready, when the bench has just released the outputs. Each
+    # output must start at least two bursts in it, so it holds a whole cycle.
+    begin = ready_at[0]
     for name in ("sag3", "sag5"):
         edges = burst_starts(time, data[name], rail)
-        edges = edges[edges > ready_at[0]]
+        edges = edges[edges > begin]
         if edges.size < 2:
             raise MeasureError(f"{name}: {edges.size} burst starts after ready, "
                                "a whole burst cycle needs two")
-        starts[name] = edges
-    begin = max(starts["sag3"][0], starts["sag5"][0])
-    for name, edges in starts.items():
-        if np.count_nonzero(edges >= begin) < 2:
-            raise MeasureError(f"{name}: no whole burst cycle in the window")
     part = window(data, begin, time[-1])
 
     figures = {}

@@ -89,8 +89,8 @@ def test_long_releases_count_as_timeouts(tmp_path):
     write(path, *record(release=650e-9))
     values, _ = regulation(path)
     # 650 ns reaches 0.9 of the 700 ns 3.3 V timeout and passes the 300 ns one.
-    # The window opens at the first 5.0 V burst, after the first 3.3 V pulse.
-    assert values["timeouts"] == 4 + 5
+    # The window opens at ready, before the first burst of either output.
+    assert values["timeouts"] == 5 + 5
 
 
 def test_one_burst_cycle_missing_fails(tmp_path):
