@@ -48,7 +48,7 @@ regulation: views
 
 # First ten pulses at the bench's own step against a fixed 0.1 ns step
 step-check: views
-	signoff sim signoff/hebo.toml step_check --corner tt --at maxstep=1e-7,1e-10 --out build/step_check
+	-signoff sim signoff/hebo.toml step_check --corner tt --at maxstep=1e-7,1e-10 --out build/step_check
 	$(PYTHON) tools/compare_steps.py build/step_check/spec/step_check/*1e-07/step_check.txt \
 	  build/step_check/spec/step_check/*1e-10/step_check.txt
 

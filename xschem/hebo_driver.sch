@@ -489,11 +489,12 @@ C {devices/lab_pin.sym} 2280 2240 0 1 {name=l89_G lab=gn2}
 C {devices/lab_pin.sym} 2320 2270 0 0 {name=l89_S lab=pgnd}
 C {devices/lab_pin.sym} 2320 2240 0 0 {name=l89_B lab=pgnd}
 T {5 pF gate} 2370 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2400 0 0 {name=MPgn spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2400 0 0 {name=MPgn spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=30 nf=3 ad=4.35 as=5.8 pd=30.87 ps=41.16 mult=1}
 C {devices/lab_pin.sym} 220 2430 0 0 {name=l90_D lab=gn}
 C {devices/lab_pin.sym} 180 2400 0 1 {name=l90_G lab=gn2}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l90_S lab=vgd}
 C {devices/lab_pin.sym} 220 2400 0 0 {name=l90_B lab=vgd}
+T {soft turn-on at zero current, less sw discharge spike} 270 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 640 0 0 {name=MNlsf spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 2740 610 0 0 {name=l91_D lab=lshf}
 C {devices/lab_pin.sym} 2700 640 0 1 {name=l91_G lab=lsh}
