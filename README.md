@@ -66,23 +66,39 @@ open items, with their reasons, are in `signoff/pending`, which CI prints.
 ## 2. Design
 
 The table below lists the blocks. Leaf cells are xschem schematics in
-xschem/, each placed from the SPICE entry of the same name in xschem/src/ by
-tools/spice2sch.py and checked against it by the sign-off's rebuilt check. The
+xschem/, which are the sources of their netlists (`make netlists`). The
 levels above the leaves are hand-written SPICE in netlist/.
 
 | Block | Function |
 |---|---|
-| hebo_power | MN (nfet_g5v0d10v5, 0.74 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.6 ohm), vmax3 selector and sw-to-well device |
-| hebo_driver | level shifters, adaptive non-overlap and tapered gate drivers |
+| hebo_power | MN (nfet_g5v0d10v5, 0.74 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.6 ohm), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
+| hebo_driver | level shifters, sw-high dead-time detector, release NANDs and tapered gate drivers |
 | hebo_isense | 1:960 sense FET into res_high_po, comparator against a vref divider, 30 ns blanking |
-| hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, internal power-down |
-| hebo_zcd_comp | common-gate detector comparator in g5v0d10v5 devices with cal switches and hysteresis |
+| hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, 100 ns off-time, internal power-down |
+| hebo_zcd_comp | common-gate detector comparator in g5v0d10v5 devices with cal switches and hysteresis steered between its branches |
 | hebo_trim_dac | 4-bit current-steering offset DAC with the half-step unit for cal |
 | hebo_zcd_latch | level-armed release latch |
 | hebo_vcomp | hysteretic output comparator, fb against vref |
 | hebo_divider | res_high_po dividers to 1.2 V with power-down switches |
 | hebo_bias | beta-multiplier reference with start-up and five 1 uA sinks |
-| hebo_trim | SystemVerilog trim search behind a kit clock gate (rtl/) |
+| hebo_trim | SystemVerilog trim search behind a kit clock gate that closes while pd is high and once ready has risen (rtl/) |
+
+A pulse ends its dead time on sw itself. A thick-oxide detector of sw,
+precharged only during the charge, lets the chosen PMOS turn on once sw has
+risen past about 0.8 V, so the drain junction conducts for about 1 ns. The
+trim search needs the clock only during the wake-up. The macro gates the
+clock off once ready rises, and the regulation and wake-up testbenches also
+stop the bench clock after ready to save simulation time. The quiescent and
+power-down testbenches keep it running.
+
+The whole-circuit testbenches share a board model (benches/include/) with
+the package, the passives and 1 pF on each logic and reference pad. A
+bench-side pacer holds every time step inside a pulse at 0.5 ns. They use
+KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, trapezoidal integration with
+xmu 0.4 and xtrtol 7. The output error is read through a 20 MHz bandwidth
+limit, as ripple is on a bench, because the 0.5 nH of each output
+capacitor gives spikes of up to 0.35 V lasting 0.2 ns at every switch edge.
+The regulation bench prints the unfiltered figure as vout_peak_error_pct.
 
 ## 3. Set-up
 
@@ -91,7 +107,8 @@ The machine needs ngspice, xschem, Icarus Verilog, Yosys, the SKY130 PDK under
 sign-off tool: only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-The main job, the regulation bench at the typical corner:
+The main job, the regulation bench at the typical corner with 1 mA on both
+outputs:
 
     python3 -m pip install -r requirements.txt && make regulation CORNER=tt
 
@@ -103,11 +120,11 @@ The tests and the whole sign-off, as CI runs them:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, and in xschem/src/ the SPICE entry each was placed from |
+| xschem/ | leaf schematics, the sources of their netlists |
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
 | benches/ | one ngspice deck a bench, board and passives in benches/include/ |
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, the locked limits, the pending list |
-| doc/ | design review table, design failure notes |
-| tools/ | schematic placement and synthesis scripts |
+| doc/ | design review table, design failure notes, the step check |
+| tools/ | synthesis netlist conversion and the step-check comparison |
