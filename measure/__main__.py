@@ -5,7 +5,7 @@
 import os
 import sys
 
-from . import benches
+from . import benches, ramps
 from .waveform import MeasureError
 
 
@@ -15,7 +15,7 @@ def show(name, value):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m measure regulation|wakeup|quiescent|powerdown|cpu FOLDER")
+        raise SystemExit("usage: python3 -m measure regulation|wakeup|quiescent|powerdown|zcd_trim|cpu FOLDER")
     bench, folder = argv
     folder = os.path.expandvars(folder)
     table = os.path.join(folder, f"{bench}.txt")
@@ -32,6 +32,8 @@ def main(argv):
         figures, total = benches.supply_current(table, ["ivin", "iout3v3", "iout5v0"],
                                                 benches.QUIESCENT_START)
         figures["iq_ua"] = total
+    elif bench == "zcd_trim":
+        figures = ramps.zcd_trim(table)
     elif bench == "powerdown":
         figures, total = benches.supply_current(table, ["ivin", "iout3v3", "iout5v0"],
                                                 benches.POWERDOWN_START)

@@ -2,8 +2,6 @@
 # ramps.py  ZCD trip points, edges and hysteresis on slow ramps
 # ------------------------------------------------------------------------------
 
-import os
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -137,19 +135,3 @@ def zcd_trim(path):
     figures["t_ready_us"] = 1e6 * t_ready
     check_sequence(t_cal, t_ready)
     return figures
-
-
-def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m measure.ramps FOLDER")
-    folder = os.path.expandvars(argv[0])
-    for name, value in zcd_trim(os.path.join(folder, "zcd_trim.txt")).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        sys.exit(1)
