@@ -159,9 +159,10 @@ signoff sim.
        by the end of the charge, takes the place of the gate-low signal.
        The release NANDs take a fast copy of the level-shifted lson.
      - Bench single_pulse prints the junction conduction time and the peak
-       of sw over the chosen output: 1.20 / 1.41 ns (tt, before the larger
-       well device), 1.00 / 1.18 ns (tt), 1.03 / 0.98 ns (ss), 1.04 /
-       1.39 ns (ff) for the 5.0 V / 3.3 V pulse, against 1.5 ns.
+       of sw over the chosen output. On the final driver the junction
+       conducts for 0.92 / 0.96 ns at tt, 0.97 / 0.90 ns at ss and 0.79 /
+       1.43 ns at ff (5.0 V / 3.3 V pulse), against 1.5 ns, with sw 0.87 to
+       0.95 V above out5v0.
    * - 17
      - The whole-circuit board had no junction PNP, and the single-pulse
        bench counted the drain junction twice.
@@ -169,7 +170,7 @@ signoff sim.
      - MP3's and MP5's drain junctions are the kit's pnp_05v5 inside
        hebo_power (40 and 55 units), with the MOSFET drain areas at zero,
        so every bench carries them once.
-     - Bench single_pulse prints the substrate charge a pulse (0.4 to
+     - Bench single_pulse prints the substrate charge a pulse (0.07 to
        3.2 pC over the corners). Efficiency counts it as lost because it
        returns through vss.
    * - 18
@@ -180,8 +181,11 @@ signoff sim.
        inside a pulse at 0.5 ns. The whole-circuit benches count charges
        started with no output sagged and charges repeated inside a pulse.
      - Figures spurious_charges and repeated_charges of the regulation and
-       wake-up benches; make step-check compares the first ten pulses with
-       a fixed 0.1 ns step (doc/step_check.rst).
+       wake-up benches. No repeated charge was counted. Up to 5 charges a
+       run started ahead of their sag signal, each a latch set within one
+       step after a long idle step, which is a limit of the integration and
+       stays open. make step-check compares the first ten pulses with a
+       fixed 0.1 ns step (doc/step_check.rst).
    * - 19
      - ngspice forces trtol to 1 with any XSPICE device, so d_cosim
        delivered clock edges again and cal rose at 12 us.
@@ -201,7 +205,8 @@ signoff sim.
        ring of sw has died down. The charge-over latch is now cleared by
        the next start, so a short end of release can no longer restart the
        charge inside the pulse.
-     - The regulation bench prints ipk_min_ma and ipk_max_ma.
+     - The regulation bench prints ipk_min_ma and ipk_max_ma: 101.2 to
+       106.1 mA over the six load points it measures at tt, ss and ff.
    * - 21
      - The trip measurement took a chatter edge at the re-arm threshold for
        the trip point.
@@ -219,7 +224,9 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench.
+     - cpu_s of every bench. The whole CI run took 206 CPU-minutes on 8
+       cores, over the 150 the plan allows, because a pulse at 0.5 ns steps
+       costs 10 to 45 CPU-seconds on this machine.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.
@@ -233,7 +240,7 @@ signoff sim.
      - moderate
      - Follows from 16.
      - Bench single_pulse prints the charge into out3v3 during a 5.0 V
-       pulse: 4.9 pC (tt), 8.9 pC (ss), 8.7 pC (ff), against 0.15 nC.
+       pulse: 8.5 pC (tt), 9.1 pC (ss), 8.5 pC (ff), against 0.15 nC.
    * - 25
      - The trim image was found by a path relative to the run folder.
      - moderate

@@ -28,39 +28,48 @@ successive-approximation trim of both detectors before switching starts.
 
 ## 1. Results
 
-Every figure below is from the schematic (no layout is drawn yet). The
-specification rows come from the CI run of `bash .ci/run` on a clean clone of
-this landing (30 minutes 24 seconds on 8 cores), which ended in
-`SIGNOFF OPEN`.
-The block figures come from runs of the block benches by hand during design
-(the same decks, through `signoff sim` or ngspice), which CI does not repeat.
+Every figure below is from the schematic, since no layout is drawn yet. The
+specification rows come from a run of `bash .ci/run` on a clean clone of this
+work with the shared material beside it and an empty HOME (27 min 49 s on
+8 cores, 206 CPU-minutes), which ended in `SIGNOFF FAIL` only because the
+pending list had not yet been brought up to that run. With the list below it
+ends in `SIGNOFF OPEN`. The single-pulse figures come from runs of that bench
+through `signoff sim`, which CI does not repeat.
 
-| Row or figure | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Both outputs within 3 %, 1 mA loads (function_typical) | 3 % | not reached | | | CI run, regulation bench stops at the first pulse after ready (28.3 us) |
-| Efficiency, 1 mA loads | 70 % | not reached | not reached | not reached | CI run |
-| Turn-off current 5.0 V / 3.3 V, whole circuit | +-20 mA | not reached | not reached | not reached | CI run |
-| Wake-up to 3 % | 200 us | not reached | not reached | not reached | CI run, wake-up bench stops at the first pulses after ready |
-| Quiescent current | 40 uA | not reached | | | CI run, 15-minute limit |
-| Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA (0.866 + 0.007 + 0.037) | CI run, powerdown bench |
-| Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us | CI run, bias bench |
-| 3.3 V detector trip after trim, 10 samples | +-3 mV | -1.94 to 2.27 mV | -1.48 to 0.79 mV | -2.80 to 2.06 mV | CI run, zcd_trim bench |
-| 5.0 V detector trip after trim, 10 samples | +-3 mV | -1.85 to 1.25 mV | -1.05 to 0.26 mV | -1.61 to 24.94 mV (1 sample out) | CI run, zcd_trim bench |
-| 3.3 V / 5.0 V detector offset before trim, 30 samples | printed | | | | -15.7 to 13.1 mV / -16.7 to 10.3 mV, CI run |
-| Single pulse: peak current | 100 mA +-20 % | 99.7 mA | | | single_pulse bench, tt |
-| Single pulse: dead time | 1.5 ns | 0.91 ns | | | single_pulse bench, tt |
-| Single pulse: turn-off current 5.0 V / 3.3 V | +-20 mA | -6.6 / -4.0 mA | | | single_pulse bench, tt |
-| Single pulse: sw - vmax3 on the rising edge | 0.4 V | 0.37 V | | | single_pulse bench, tt |
-| Single pulse: charge into out5v0 in a 3.3 V pulse | 0.15 nC | 0.033 nC | | | single_pulse bench, tt |
-| Detector delay, 5.0 V at 1.0 mV/ns / 3.3 V at 0.5 mV/ns | 8 / 12 ns | 6.80 / 8.07 ns | 7.10 / 8.44 ns | 6.85 / 8.10 ns | zcd_delay bench |
-| Output comparator hysteresis, delay, current | 3-5 mV, 0.5 us, 3 uA | 4.13 mV, 0.24 us, 1.47 uA | 3.70 mV, 0.24 us, 1.06 uA | 4.63 mV, 0.22 us, 1.97 uA | vcomp bench |
+The table gives each row at each corner it runs.
 
-The whole circuit does not regulate in a sign-off run yet. With Gear
-integration its transient stops at the first pulse after ready, because
-neither high-side switch turns on after the charge and sw rises past
-out5v0 with nothing to clamp it in the bench. With trapezoidal integration
-and an earlier sequencer it ran on but took more than 40 CPU minutes for
-150 us and its releases were cut short. The
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.68 % | 0.62 % | 0.60 % |
+| Output error, 100 uA / 100 uA (vout_regulation) | 3 % | 0.63 % | 0.60 % | 0.63 % |
+| Output error, one output at 1 mA and one at 100 uA | 3 % | no figure | no figure | no figure |
+| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 89.4 % | 89.4 % | 89.5 % |
+| Efficiency, 100 uA / 100 uA (printed, no row) | | 87.3 % | 87.4 % | 86.3 % |
+| Turn-off current 3.3 V, 1 mA / 100 uA loads on both | +-20 mA | -4.06 to -3.98 mA | -4.65 to -4.58 mA | -8.02 to -3.54 mA |
+| Turn-off current 5.0 V, 1 mA / 100 uA loads on both | +-20 mA | -6.45 to -6.24 mA | -7.18 to -6.85 mA | -5.64 to -5.49 mA |
+| Peak current in the window | 100 mA +-20 % | 101.2 to 101.6 mA | 101.3 to 101.8 mA | 105.6 to 106.1 mA |
+| Wake-up to 3 % | 200 us | no figure | no figure | no figure |
+| Quiescent current | 40 uA | 6.64 uA | | |
+| Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA |
+| Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us |
+| 3.3 V detector trip after trim, 10 samples | +-3 mV | -1.86 to 2.01 mV | -1.78 to 1.45 mV | -2.74 to 2.15 mV |
+| 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.06 to 1.53 mV | -1.12 to 0.75 mV | -2.13 to 1.90 mV |
+| 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -15.6 to 11.5 / -17.8 to 7.3 mV | -15.2 to 12.5 / -17.4 to 7.3 mV | -15.2 to 10.4 / -17.1 to 7.4 mV |
+| Detector hysteresis 3.3 V / 5.0 V, 10 samples | printed | 10.8 to 14.9 / 9.3 to 12.2 mV | 7.3 to 11.3 / 6.0 to 8.0 mV | 14.0 to 18.3 / 12.3 to 15.2 mV |
+| Single pulse: peak | 100 mA +-20 % | 101.4 mA | 98.8 mA | 108.4 mA |
+| Single pulse: junction conduction, 5.0 V / 3.3 V pulse | 1.5 ns | 0.92 / 0.96 ns | 0.97 / 0.90 ns | 0.79 / 1.43 ns |
+| Single pulse: sw - vmax3 on the rising edge | 0.4 V | 0.35 V | 0.33 V | 0.34 V |
+| Single pulse: turn-off current 5.0 V / 3.3 V | +-20 mA | -6.6 / -4.0 mA | -6.9 / -4.0 mA | -6.2 / -3.8 mA |
+| Single pulse: charge into out3v3 in a 5.0 V pulse | 0.15 nC | 8.5 pC | 9.1 pC | 8.5 pC |
+
+Every run of the regulation bench printed cal and ready at 20.002 and
+36.005 to 36.009 us, against 20.001 and 36.001 us for the RTL in Icarus
+with the same clock and pd, and no release ran to its timeout. The output
+error is read through a 20 MHz bandwidth limit. The one-output-heavy points
+and the wake-up have no figure because their transients cost more than CI
+can run. The counts of charges started with no output sagged were 0 at ss,
+4 at tt and 1 to 5 at ff, each a latch of the sequencer set within one step
+after a long idle step under trapezoidal integration (doc/failures). The
 open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## 2. Design
