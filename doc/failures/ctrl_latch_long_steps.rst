@@ -21,3 +21,10 @@ the same run are still cut short at the start of their release. With the
 real trim logic the Gear runs stop at the first pulse after ready, for the
 cause given in the note on the late gate-low detector. The cuts at release
 start are open.
+
+Later runs
+----------
+Gear integration was given up once its stops were traced to the input pads
+and MN's turn-on (see those notes). The benches use trapezoidal integration
+with xmu = 0.4. Up to five charges a run still start ahead of their sag
+signal at tt and ff, each within one step after a long idle step.

@@ -20,3 +20,10 @@ active latch has flipped. A runt then ends the pulse instead of restarting
 the charge inside it. This does not remove the runt. The pulse still ends
 early and the next one starts on top of the remaining current, with peaks
 of 135 to 163 mA. The source of the runt is still open.
+
+Later runs
+----------
+With the pacer holding steps inside a pulse at 0.5 ns, and the charge-over
+latch cleared only at rest, no regulation run of the CI counted a repeated
+charge or a release cut at its start (tt, ss and ff, 1 mA and 100 uA on
+both outputs).
