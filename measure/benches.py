@@ -92,7 +92,7 @@ def regulation(path):
                            + turnoff.count_timeouts(lengths5, TIMEOUT_5V0))
     figures["window_us"] = 1e6 * (part["time"][-1] - part["time"][0])
     figures.update(sequence(data, rail))
-    figures.update(charge_figures(data, rail, ready_at[0], begin))
+    figures.update(charge_figures(data, rail, begin))
     return figures, ioff
 
 
@@ -108,11 +108,11 @@ def sequence(data, rail):
     return figures
 
 
-def charge_figures(data, rail, ready_at, begin):
-    """Spurious and repeated charges after ready, and the peaks in the window."""
+def charge_figures(data, rail, begin):
+    """Spurious and repeated charges after begin (ready), and their peaks."""
     time = data["time"]
     starts, ends = pulses.charges(time, data["lson"], rail)
-    after = starts > ready_at
+    after = starts > begin
     starts, ends = starts[after], ends[after]
     if starts.size == 0:
         raise MeasureError("no charge after ready")
@@ -121,10 +121,7 @@ def charge_figures(data, rail, ready_at, begin):
         "spurious_charges": pulses.spurious(time, starts, data["sag3"], data["sag5"], rail),
         "repeated_charges": pulses.repeated(time, starts, data["act"], rail),
     }
-    inside = starts >= begin
-    if not np.any(inside):
-        raise MeasureError("no charge in the window")
-    peaks = pulses.peaks(time, data["ilm"], starts[inside], ends[inside])
+    peaks = pulses.peaks(time, data["ilm"], starts, ends)
     figures["ipk_min_ma"] = 1e3 * float(peaks.min())
     figures["ipk_max_ma"] = 1e3 * float(peaks.max())
     return figures
@@ -149,8 +146,7 @@ def wakeup(path, band_pct=3.0, hold=20e-6):
                 (lowpass(time, data["vo5"], RIPPLE_BANDWIDTH), TARGET_5V0, TARGET_5V0 * band_pct / 100)]
     figures = {"t_settle_us": 1e6 * settling.settle_all(time, channels, enable[0], hold)}
     figures.update(sequence(data, rail))
-    ready_at = 1e-6 * figures["t_ready_us"]
-    figures.update(charge_figures(data, rail, ready_at, ready_at))
+    figures.update(charge_figures(data, rail, 1e-6 * figures["t_ready_us"]))
     return figures
 
 
