@@ -30,11 +30,11 @@ successive-approximation trim of both detectors before switching starts.
 
 Every figure below is from the schematic, since no layout is drawn yet. The
 specification rows come from a run of `bash .ci/run` on a clean clone of this
-work with the shared material beside it and an empty HOME (27 min 49 s on
-8 cores, 206 CPU-minutes), which ended in `SIGNOFF FAIL` only because the
-pending list had not yet been brought up to that run. With the list below it
-ends in `SIGNOFF OPEN`. The single-pulse figures come from runs of that bench
-through `signoff sim`, which CI does not repeat.
+work with the shared material beside it and an empty HOME (30 min 52 s on
+8 cores, 204 CPU-minutes), which ended in `SIGNOFF OPEN`. An earlier run on
+the same circuits and benches gave the same figures. The single-pulse
+figures come from runs of that bench through `signoff sim`, which CI does
+not repeat.
 
 The table gives each row at each corner it runs.
 
