@@ -185,7 +185,8 @@ signoff sim.
        run started ahead of their sag signal, each a latch set within one
        step after a long idle step, which is a limit of the integration and
        stays open. make step-check compares the first ten pulses with a
-       fixed 0.1 ns step (doc/step_check.rst).
+       fixed 0.1 ns step: the same sequence, peaks and turn-off currents
+       within 0.11 mA (doc/step_check.rst).
    * - 19
      - ngspice forces trtol to 1 with any XSPICE device, so d_cosim
        delivered clock edges again and cal rose at 12 us.
@@ -224,7 +225,7 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The whole CI run took 206 CPU-minutes on 8
+     - cpu_s of every bench. The whole CI run took 204 CPU-minutes on 8
        cores, over the 150 the plan allows, because a pulse at 0.5 ns steps
        costs 10 to 45 CPU-seconds on this machine.
    * - 23
