@@ -64,7 +64,9 @@ The table gives each row at each corner it runs.
 
 Every run of the regulation bench printed cal and ready at 20.002 and
 36.005 to 36.009 us, against 20.001 and 36.001 us for the RTL in Icarus
-with the same clock and pd, and no release ran to its timeout. The output
+with the same clock and pd, and no release ran to its timeout. The first
+ten pulses at the benches' own steps match a run at a fixed 0.1 ns step
+within 0.11 mA, in the same sequence (doc/step_check.rst). The output
 error is read through a 20 MHz bandwidth limit. The one-output-heavy points
 and the wake-up have no figure because their transients cost more than CI
 can run. The counts of charges started with no output sagged were 0 at ss,
