@@ -13,7 +13,7 @@
 * The window after the trim holds two burst cycles of each output: about
 * 40 us a cycle at 1 mA and 400 us where an output carries 100 uA. With one
 * output at 1 mA and the other at 100 uA that window holds 70 to 150 pulses
-* of the heavy output, 50 to 110 CPU-minutes here, so the run stops at 150 us
+* of the heavy output, an estimated 50 to 110 CPU-minutes here, so the run stops at 150 us
 * and the measurement refuses the light output's incomplete cycle.
 .param light = {max(iload_3v3, iload_5v0) < 0.5m}
 .param tstop = {light ? 1.1m : 150u}
