@@ -23,5 +23,6 @@ printed as vout_peak_error_pct. The bench holds the outputs a little
 above their upper thresholds until just before ready, and the window
 opens at ready. Each output must still start two bursts in it. A sag
 signal above 0.3 of the rail at a charge start counts as sagged. The runs
-then gave 0.68 % at tt and 0.62 % at ss, and no charge at 100 uA counted
-as spurious.
+then gave 0.68 % at tt and 0.62 % at ss, and the three slow-edge starts at
+100 uA no longer counted. Starts with the sag signal near 0 V still count
+(see the note on the latch flip under trapezoidal integration).
