@@ -10,13 +10,10 @@
 .include $ROOT/netlist/hebo_top.spice
 .include $ROOT/benches/include/pacer.spice
 
-* The window after the trim holds two burst cycles of each output: about
-* 40 us a cycle at 1 mA and 400 us where an output carries 100 uA. With one
-* output at 1 mA and the other at 100 uA that window holds 70 to 150 pulses
-* of the heavy output, an estimated 50 to 110 CPU-minutes here, so the run stops at 150 us
-* and the measurement refuses the light output's incomplete cycle.
-.param light = {max(iload_3v3, iload_5v0) < 0.5m}
-.param tstop = {light ? 1.1m : 150u}
+* An output at 1 mA starts its first burst within 10 us of its release and
+* one at 100 uA within 80 us, so runs with a light output are longer.
+.param light = {min(iload_3v3, iload_5v0) < 0.5m}
+.param tstop = {light ? 130u : 90u}
 
 * Supply, sensed into the board
 Xsupply    vs       hebo_vin_source
@@ -29,14 +26,17 @@ Rload3     l3       0        {3.3/iload_3v3}
 Vio5       o5       l5       0
 Rload5     l5       0        {5.0/iload_5v0}
 
-* Outputs held by the bench until just before ready, a little above the
-* comparators' upper thresholds, so the window opens on regulation rather
-* than on the recovery from the droop of the trim search, and because the
-* operating point of the converter with free outputs is its unpowered state
+* Outputs held by the bench until just before ready, because the operating
+* point of the converter with free outputs is its unpowered state. The hold
+* starts above the comparators' upper thresholds, so both are at rest, and
+* steps at 30 us to 1.3 to 3.5 mV above their lower thresholds (3.3025 to
+* 3.3047 V and 5.0012 to 5.0021 V over the corners). Each output then starts
+* a burst soon after its release, and the window holds its lowest and highest
+* points without a whole cycle, which at 100 uA lasts about 250 us.
 Spre3      o3       pre3     prectl   0        precharge
 Spre5      o5       pre5     prectl   0        precharge
-Vpre3      pre3     0        3.32
-Vpre5      pre5     0        5.025
+Vpre3      pre3     0        pwl(0 3.32  30u 3.32  30.1u 3.306)
+Vpre5      pre5     0        pwl(0 5.025 30u 5.025 30.1u 5.004)
 Vprectl    prectl   0        pwl(0 1.8 35.5u 1.8 35.51u 0)
 .model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12
 
@@ -56,10 +56,13 @@ Vvdd       vddref   0        {vdd}
 * powered-down blocks a defined operating point. The tolerances and KLU are
 * the measured settings of the whole-circuit transient. xmu 0.4 damps the
 * trapezoidal ringing that set the sequencer's latches at rest after long
-* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, so the 100 ns
-* limit applies only between pulses.
+* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, and the 20 ns
+* limit between pulses is shorter than the sequencer's 50 ns request filter.
+* ngspice starts the retry of a rejected step from the rejected solution, so
+* a longer step in which a request started a whole pulse left the sequencer's
+* latches set with no request (a release at -22.6 mA, no charge before it).
 .option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
-.tran 2n {tstop} 0 100n
+.tran 2n {tstop} 0 20n
 
 .control
 set num_threads=1

@@ -36,20 +36,34 @@ Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u 45)
 Vpd        pd_s     0        pwl(0 {vdd} 5u {vdd} 5.002u 0)
 Vvdd       vddref   0        {vdd}
 
+* Output monitors, 10 ns, so that the stop below does not fire on the
+* capacitors' ESL spikes
+Rmon3      o3       mon3     1k
+Cmon3      mon3     0        10p
+Rmon5      o5       mon5     1k
+Cmon5      mon5     0        10p
 
-.save v(o3) v(o5) v(pd_s) v(vddref) v(ready) v(xboard.xdut.cal) v(xboard.xdut.lson)
+
+.save v(mon3) v(mon5) v(o3) v(o5) v(pd_s) v(vddref) v(ready) v(xboard.xdut.cal) v(xboard.xdut.lson)
 + v(xboard.xdut.xctrl.act) v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) i(l.xboard.xinductor.lmain)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. The tolerances and KLU are
 * the measured settings of the whole-circuit transient. xmu 0.4 damps the
 * trapezoidal ringing that set the sequencer's latches at rest after long
-* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, so the 100 ns
-* limit applies only between pulses.
+* idle steps. The pacer keeps steps inside a pulse at 0.5 ns, and the 20 ns
+* limit between pulses is shorter than the sequencer's 50 ns request filter.
+* ngspice starts the retry of a rejected step from the rejected solution, so
+* a longer step in which a request started a whole pulse left the sequencer's
+* latches set with no request (a release at -22.6 mA, no charge before it).
 .option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
-.tran 2n 230u 0 100n
+.tran 2n 230u 0 20n
 
 .control
 set num_threads=1
+* The run ends once both outputs are 50 mV inside their 3 % bands, because
+* below their lower thresholds the converter can only raise them further.
+* The 230 us stop time is kept for a run that never gets there.
+stop when v(mon3) > 3.251 when v(mon5) > 4.9
 run
 let vo3 = v(o3)
 let vo5 = v(o5)

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from . import efficiency, pulses, settling, supply, turnoff
-from .waveform import MeasureError, crossings, load, lowpass, window
+from .waveform import MeasureError, at, crossings, load, lowpass, window
 
 TARGET_3V3 = 3.3
 TARGET_5V0 = 5.0
@@ -54,15 +54,23 @@ def regulation(path):
     if ready_at.size == 0:
         raise MeasureError("ready never rose")
 
-    # Window from ready, when the bench has just released the outputs. Each
-    # output must start at least two bursts in it, so it holds a whole cycle.
+    # Window from ready, when the bench has just released both outputs a
+    # little above their lower thresholds. Each output must be at rest at
+    # ready and then run one whole burst inside the window, so the window
+    # holds its lowest point (the trip that starts the burst) and its highest
+    # (where the burst ends).
     begin = ready_at[0]
     for name in ("sag3", "sag5"):
-        edges = burst_starts(time, data[name], rail)
-        edges = edges[edges > begin]
-        if edges.size < 2:
-            raise MeasureError(f"{name}: {edges.size} burst starts after ready, "
-                               "a whole burst cycle needs two")
+        if float(at(time, data[name], np.array([begin]))[0]) > 0.3 * rail:
+            raise MeasureError(f"{name}: already requesting at ready")
+        starts = burst_starts(time, data[name], rail)
+        starts = starts[starts > begin]
+        if starts.size == 0:
+            raise MeasureError(f"{name}: no burst starts after ready")
+        ends = crossings(time, data[name], 0.5 * rail, -1)
+        if not np.any(ends > starts[0]):
+            raise MeasureError(f"{name}: the first burst after ready has not "
+                               "ended when the record ends")
     part = window(data, begin, time[-1])
 
     figures = {}
@@ -135,7 +143,9 @@ WAKEUP_COLUMNS = ["vo3", "vo5", "pd", "vdd", "ready", "cal", "lson", "act",
                   "sag3", "sag5", "ilm"]
 
 
-def wakeup(path, band_pct=3.0, hold=20e-6):
+# The wake-up run stops once both outputs are 50 mV inside their bands, some
+# 8 us after the later one enters, so the hold asked of the record is 5 us.
+def wakeup(path, band_pct=3.0, hold=5e-6):
     data = load(path, WAKEUP_COLUMNS)
     time = data["time"]
     rail = float(np.median(data["vdd"]))

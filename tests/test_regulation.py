@@ -93,11 +93,44 @@ def test_long_releases_count_as_timeouts(tmp_path):
     assert values["timeouts"] == 5 + 5
 
 
-def test_one_burst_cycle_missing_fails(tmp_path):
+def test_output_with_no_burst_fails(tmp_path):
     path = tmp_path / "regulation.txt"
-    write(path, *record(bursts_5v0=1))
-    with pytest.raises(MeasureError, match="burst"):
+    write(path, *record(bursts_5v0=0))
+    with pytest.raises(MeasureError, match="sag5: no burst"):
         regulation(path)
+
+
+def test_burst_cut_by_record_end_fails(tmp_path):
+    path = tmp_path / "regulation.txt"
+    time, data = record(bursts_3v3=1)
+    keep = time < 51e-6                                             # inside the burst
+    write(path, time[keep], {name: values[keep] for name, values in data.items()})
+    with pytest.raises(MeasureError, match="sag3: the first burst"):
+        regulation(path)
+
+
+def test_request_at_ready_fails(tmp_path):
+    path = tmp_path / "regulation.txt"
+    time, data = record()
+    data["sag5"][(time > 39e-6) & (time < 41e-6)] = 1.8
+    write(path, time, data)
+    with pytest.raises(MeasureError, match="sag5: already requesting"):
+        regulation(path)
+
+
+def test_one_pulse_is_too_few_turnoffs(tmp_path):
+    path = tmp_path / "regulation.txt"
+    write(path, *record(bursts_3v3=1, bursts_5v0=2))
+    with pytest.raises(MeasureError, match="1 turn-offs"):
+        regulation(path)
+
+
+def test_two_bursts_are_enough(tmp_path):
+    path = tmp_path / "regulation.txt"
+    write(path, *record(bursts_3v3=2, bursts_5v0=2))
+    values, ioff = regulation(path)
+    assert values["turnoffs_3v3"] == 2
+    assert ioff["5v0"] == pytest.approx((-7.0, -7.0), abs=0.2)
 
 
 def test_sequence_and_charges(figures):

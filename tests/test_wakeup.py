@@ -18,8 +18,8 @@ def record(spike=0.3, end=150e-6):
     capacitor's inductance gives at a switch edge.
     """
     coarse = np.arange(0.0, end, 20e-9)
-    fine = np.concatenate([np.arange(t0 - 1e-9, t0 + 2e-9, STEP) for t0 in np.arange(100e-6, end, 2e-6)])
-    time = np.unique(np.concatenate([coarse, fine]))
+    fine = [np.arange(t0 - 1e-9, t0 + 2e-9, STEP) for t0 in np.arange(100e-6, end, 2e-6)]
+    time = np.unique(np.concatenate([coarse] + fine))
     data = {name: np.zeros_like(time) for name in WAKEUP_COLUMNS}
     data["vdd"][:] = 1.8
     data["pd"][time < 5e-6] = 1.8
@@ -71,6 +71,14 @@ def test_record_that_never_settles_fails(tmp_path):
     path = tmp_path / "wakeup.txt"
     write(path, time, data)
     with pytest.raises(MeasureError, match="outside the band"):
+        wakeup(path)
+
+
+def test_record_ending_at_entry_fails(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    write(path, *record(spike=0.0, end=63e-6))
+    # out5v0 enters at 60 us and the record holds it for 3 us of the 5 us asked
+    with pytest.raises(MeasureError, match="settled only"):
         wakeup(path)
 
 

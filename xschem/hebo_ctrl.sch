@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l1_Y lab=quiet}
 C {sky130_stdcells/and4_1.sym} 1040 0 0 0 {name=Xstart prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 980 -60 0 1 {name=l2_A lab=ready}
 C {devices/lab_pin.sym} 980 -20 0 1 {name=l2_B lab=actb}
-C {devices/lab_pin.sym} 980 20 0 1 {name=l2_C lab=sagany}
+C {devices/lab_pin.sym} 980 20 0 1 {name=l2_C lab=sagf}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l2_D lab=quiet}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l2_X lab=start}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1460 0 0 0 {name=Xstartd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
@@ -265,3 +265,21 @@ C {devices/lab_pin.sym} 2660 1580 0 1 {name=l64_A lab=act}
 C {devices/lab_pin.sym} 2660 1620 0 1 {name=l64_B lab=endany}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l64_Y lab=eclr}
 T {charge-over latch cleared only at rest, once the end signals are gone} 2790 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1760 0 0 {name=Rsagf spiceprefix=X model=res_high_po W=0.35 L=50 mult=1}
+C {devices/lab_pin.sym} 1040 1790 0 0 {name=l65_M lab=sagf}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=l65_P lab=sagany}
+C {devices/lab_pin.sym} 1020 1760 0 1 {name=l65_B lab=vss}
+T {50 ns on the rising request, longer than the 20 ns idle step of the benches, so no single solver step can set the start latch} 1110 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1760 0 0 {name=Csagf spiceprefix=X model=cap_mim_m3_1 W=22 L=22 MF=1}
+C {devices/lab_pin.sym} 1460 1730 0 0 {name=l66_c0 lab=sagf}
+C {devices/lab_pin.sym} 1460 1790 0 0 {name=l66_c1 lab=vss}
+T {1 pF} 1530 1710 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1880 1760 0 0 {name=Xsagb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1840 1760 0 1 {name=l67_A lab=sagany}
+C {devices/lab_pin.sym} 1920 1760 0 0 {name=l67_Y lab=sagb}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1760 0 0 {name=MNsagf spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 2320 1730 0 0 {name=l68_D lab=sagf}
+C {devices/lab_pin.sym} 2280 1760 0 1 {name=l68_G lab=sagb}
+C {devices/lab_pin.sym} 2320 1790 0 0 {name=l68_S lab=vss}
+C {devices/lab_pin.sym} 2320 1760 0 0 {name=l68_B lab=vss}
+T {clears the filter as soon as the request ends, so no start follows it} 2370 1710 0 0 0.2 0.2 {}

@@ -15,3 +15,8 @@ The whole-circuit benches take xmu = 0.4, which mixes a share of backward
 Euler into the trapezoidal rule. The same run then counted no spurious and
 no repeated charge in 30 charges, and the pulse figures did not move
 (peaks 101.2 to 101.6 mA, turn-off currents within 0.1 mA).
+
+Later runs with more pulses showed the same event under xmu = 0.4 and
+under gear, at the same instant, so the integration rule was not its
+cause. The note on the sequencer latches set with no request gives the
+cause and the fix.
