@@ -10,10 +10,10 @@
 .include $ROOT/netlist/hebo_top.spice
 .include $ROOT/benches/include/pacer.spice
 
-* An output at 1 mA starts its first burst within 10 us of its release and
-* one at 100 uA within 80 us, so runs with a light output are longer.
+* An output at 1 mA ends its first burst within 15 us of its release and one
+* at 100 uA within 85 us, so runs with a light output are longer.
 .param light = {min(iload_3v3, iload_5v0) < 0.5m}
-.param tstop = {light ? 130u : 90u}
+.param tstop = {light ? 130u : 60u}
 
 * Supply, sensed into the board
 Xsupply    vs       hebo_vin_source
