@@ -11,7 +11,7 @@
 .include $ROOT/benches/include/pacer.spice
 
 * Bench step by default; make step-check runs it again at 0.1 ns
-.param maxstep = 100n
+.param maxstep = 20n
 
 * Supply, sensed into the board
 Xsupply    vs       hebo_vin_source

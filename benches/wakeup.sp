@@ -36,6 +36,13 @@ Vclk       clk_s    0        pulse(0 {vdd} 1u 2n 2n 498n 1u 45)
 Vpd        pd_s     0        pwl(0 {vdd} 5u {vdd} 5.002u 0)
 Vvdd       vddref   0        {vdd}
 
+* A whole wake-up takes about 104,000 time points and 75 pulses, 20 to 40
+* CPU-minutes at each corner, which CI cannot afford. The run therefore stops
+* after points time points, 10,000 by default (the trim search and the first
+* pulses), and its figures come from runs given --at points=300000.
+.param points = 10000
+.csparam points = {points}
+
 * Output monitors, 10 ns, so that the stop below does not fire on the
 * capacitors' ESL spikes
 Rmon3      o3       mon3     1k
@@ -64,6 +71,7 @@ set num_threads=1
 * below their lower thresholds the converter can only raise them further.
 * The 230 us stop time is kept for a run that never gets there.
 stop when v(mon3) > 3.251 when v(mon5) > 4.9
+stop after $&points
 run
 let vo3 = v(o3)
 let vo5 = v(o5)
