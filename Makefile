@@ -13,7 +13,8 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl synth views test signoff check bench regulation step-check clean
+.PHONY: all netlists rtl synth views layout layout-plot test signoff check bench regulation step-check clean \
+        crossings crossing-blocks crossing-passives
 
 all: views
 
@@ -34,6 +35,31 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES       := hebo_zcd_comp hebo_trim_dac hebo_zcd_latch
+KLAYOUT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/hebo_zcd.gds
+
+# Magic leaves its exit status at zero after a script error, so each rule
+# removes its outputs first and checks that they came back
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@ $(@:.gds=.mag)
+	$(MAGIC) $< >$(@:.gds=.log) 2>&1 </dev/null
+	@test -s $@ -a -s $(@:.gds=.mag) || { echo "$<: no layout, see $(@:.gds=.log)"; exit 1; }
+
+build/layout/hebo_zcd.gds: $(LEAVES:%=build/layout/%.gds)
+
+layout-plot: doc/zcd_core_layout.png
+
+doc/zcd_core_layout.png: build/layout/hebo_zcd.gds tools/layout_png.py
+	$(KLAYOUT_PY) tools/layout_png.py $< $@
+
+# ------------------------------------------------------------------------------
 # Benches, tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -48,8 +74,8 @@ regulation: views
 
 # First ten pulses at the bench's own step against a fixed 0.1 ns step
 step-check: views
-	-signoff sim signoff/hebo.toml step_check --corner tt --at maxstep=1e-7,1e-10 --out build/step_check
-	$(PYTHON) tools/compare_steps.py build/step_check/spec/step_check/*1e-07/step_check.txt \
+	-signoff sim signoff/hebo.toml step_check --corner tt --at maxstep=2e-8,1e-10 --out build/step_check
+	$(PYTHON) tools/compare_steps.py build/step_check/spec/step_check/*2e-08/step_check.txt \
 	  build/step_check/spec/step_check/*1e-10/step_check.txt
 
 test:
@@ -64,6 +90,44 @@ signoff: views
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
 check: test signoff
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+# Outside CI. Each run keeps its log and folder under build/crossings, and the
+# summary lists every miss and every run that failed. make -j2 crossings runs
+# the two groups side by side.
+CROSSINGS        := crossings/hebo_crossings.toml
+CROSSING_CORNERS := slow_cold slow_cold_high fast_hot_low
+CROSSING_BENCHES := bias vcomp zcd_delay zcd_trim single_pulse
+PASSIVE_CORNERS  := ss ff
+PASSIVE_FACTORS  := 1:1 0.8:0.8 1.2:1.2 0.8:1 1.2:1 1:0.8 1:1.2
+
+crossings: crossing-blocks crossing-passives
+	$(PYTHON) crossings/summary.py build/crossings/logs build/crossings/runs build/crossings/summary.md
+
+crossing-blocks: views
+	@mkdir -p build/crossings/logs
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  run=$$bench-$$corner; echo "crossing $$run"; rm -rf build/crossings/runs/$$run; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/runs/$$run >build/crossings/logs/$$run.log 2>&1; \
+	  echo "exit = $$?" >>build/crossings/logs/$$run.log; \
+	done; done
+
+# Inductance and output capacitance factors, as L:C
+crossing-passives: views
+	@mkdir -p build/crossings/logs
+	@for corner in $(PASSIVE_CORNERS); do for factors in $(PASSIVE_FACTORS); do \
+	  inductance=$${factors%:*}; capacitance=$${factors#*:}; \
+	  run=single_pulse-$$corner-L$$inductance-C$$capacitance; echo "crossing $$run"; \
+	  rm -rf build/crossings/runs/$$run; \
+	  signoff sim $(CROSSINGS) single_pulse --corner $$corner --samples 0 \
+	    --at lscale=$$inductance --at cscale=$$capacitance \
+	    --out build/crossings/runs/$$run >build/crossings/logs/$$run.log 2>&1; \
+	  echo "exit = $$?" >>build/crossings/logs/$$run.log; \
+	done; done
 
 # ------------------------------------------------------------------------------
 # Trim logic

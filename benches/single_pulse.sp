@@ -86,7 +86,10 @@ let ib3 = @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
 let ie5 = -(ic5 + ib5)
 let ie3 = -(ic3 + ib3)
 let isub = -(ic5 + ic3)
-let junction_on = (ie5 + ie3) gt 1m
+* Conduction is read on the collector (substrate) current, which carries the
+* forward current without the junction's charge current. At ff that charge
+* current rang by about 1 mA on alternate 0.5 ns steps once MP3 was on.
+let junction_on = isub gt 1m
 let il = i(vinductor)
 let ilm = i(l.xinductor.lmain)
 let swwell = v(sw) - v(vmax3)

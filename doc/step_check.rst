@@ -109,3 +109,16 @@ the failure note on MN's turn-on). With the softer MN pull-up it finished,
 but its fourth pulse went to out3v3 a second time while the 0.1 ns run
 alternated. Its peaks agreed within 0.24 mA, and the turn-off currents of
 pulses to the same output within 0.1 mA.
+
+Run on the circuit with the start request filter
+================================================
+
+After the sequencer's 50 ns start request filter was added and the idle
+step of the whole-circuit benches went from 100 ns to 20 ns, `make
+step-check` was run again at tt with the bench step at 20 ns and at a fixed
+0.1 ns. The peaks agreed within 0.11 mA (pass), but the check failed on the
+other two criteria: the two runs served the outputs in opposite order from
+the first pulse (3.3 V first at one step, 5.0 V first at the other), and the
+turn-off currents, compared pulse by pulse, differed by up to 1.26 mA
+against 1 mA. Both outputs were sagged at the first start, so the order
+follows which request passes the filter first. This case is open.
