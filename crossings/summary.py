@@ -8,71 +8,30 @@ import re
 import sys
 
 # ------------------------------------------------------------------------------
-# Figures and limits
+# Figures
 # ------------------------------------------------------------------------------
 
-# (figure, least, greatest); None is no bound, and a figure with neither is
-# printed only
+# The figures printed in each bench's table. Nothing here is judged: the
+# limits are rows of crossings/hebo_crossings.toml, and the verdicts are the
+# row lines that signoff sim prints.
 FIGURES = {
-    "bias": [
-        ("t_start_us", None, 10.0),
-        ("t_ramp_us", None, None),
-        ("i_bias_ua", None, None),
-        ("isink_vc3_ua", None, None),
-        ("isink_zcd5_ua", None, None),
-        ("i_pd_ua", None, None),
-    ],
-    "vcomp": [
-        ("hysteresis_mv", 3.0, 5.0),
-        ("offset_mv", None, None),
-        ("delay_us", None, 0.5),
-        ("i_ua", None, None),
-        ("i_pd_ua", None, None),
-    ],
-    "zcd_delay": [
-        ("delay_5v0_ns", None, 8.0),
-        ("delay_3v3_ns", None, 12.0),
-        ("latch_5v0_ns", None, None),
-        ("latch_3v3_ns", None, None),
-        ("trip_5v0_mv", None, None),
-        ("trip_3v3_mv", None, None),
-        ("i_idle_ua", None, None),
-        ("i_on_5v0_ua", None, None),
-        ("i_on_3v3_ua", None, None),
-    ],
-    "zcd_trim": [
-        ("offset_5v0_mv", None, None),
-        ("offset_3v3_mv", None, None),
-        ("code_5v0", None, None),
-        ("code_3v3", None, None),
-        ("trip_5v0_mv", -3.0, 3.0),
-        ("trip_3v3_mv", -3.0, 3.0),
-        ("hyst_5v0_mv", None, None),
-        ("hyst_3v3_mv", None, None),
-        ("t_cal_us", None, None),
-        ("t_ready_us", None, None),
-    ],
-    "single_pulse": [
-        ("ipk_5v0_ma", 80.0, 120.0),
-        ("ipk_3v3_ma", 80.0, 120.0),
-        ("junction_5v0_ns", None, 1.5),
-        ("junction_3v3_ns", None, 1.5),
-        ("sw_minus_vmax3_v", None, 0.4),
-        ("ioff_5v0_ma", -20.0, 20.0),
-        ("ioff_3v3_ma", -20.0, 20.0),
-        ("q_out3v3_during_5v0_nc", None, 0.15),
-        ("q_out5v0_during_3v3_nc", None, 0.15),
-        ("sw_over_5v0_v", None, None),
-        ("dead_5v0_ns", None, None),
-        ("dead_3v3_ns", None, None),
-        ("tgn5", None, None),
-    ],
+    "bias": ["t_start_us", "t_ramp_us", "i_bias_ua", "isink_vc3_ua", "isink_zcd5_ua", "i_pd_ua"],
+    "vcomp": ["hysteresis_mv", "offset_mv", "delay_us", "i_ua", "i_pd_ua"],
+    "zcd_delay": ["delay_5v0_ns", "delay_3v3_ns", "latch_5v0_ns", "latch_3v3_ns",
+                  "trip_5v0_mv", "trip_3v3_mv", "i_idle_ua", "i_on_5v0_ua", "i_on_3v3_ua"],
+    "zcd_trim": ["offset_5v0_mv", "offset_3v3_mv", "code_5v0", "code_3v3", "trip_5v0_mv",
+                 "trip_3v3_mv", "hyst_5v0_mv", "hyst_3v3_mv", "t_cal_us", "t_ready_us"],
+    "single_pulse": ["ipk_5v0_ma", "ipk_3v3_ma", "junction_5v0_ns", "junction_3v3_ns",
+                     "sw_minus_vmax3_v", "ioff_5v0_ma", "ioff_3v3_ma", "q_out3v3_during_5v0_nc",
+                     "q_out5v0_during_3v3_nc", "sw_over_5v0_v", "dead_5v0_ns", "dead_3v3_ns", "tgn5"],
 }
 
 CORNERS = ["slow_cold", "slow_cold_high", "fast_hot_low", "tt", "ss", "ff"]
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 EXIT_LINE = re.compile(r"^exit = (\d+)$", re.MULTILINE)
+# signoff sim's verdict on one row, e.g. "row vcomp_delay, met on the schematic: ..."
+ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)\b(.*)$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -102,26 +61,6 @@ def describe(run):
     return bench, corner, passives
 
 
-def judge(value, least, greatest):
-    if least is None and greatest is None:
-        return ""
-    if value is None:
-        return "no figure"
-    if (least is not None and value < least) or (greatest is not None and value > greatest):
-        return "miss"
-    return ""
-
-
-def limit_text(least, greatest):
-    if least is not None and greatest is not None:
-        return f"{least:g} to {greatest:g}"
-    if greatest is not None:
-        return f"at most {greatest:g}"
-    if least is not None:
-        return f"at least {least:g}"
-    return "printed"
-
-
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -145,14 +84,15 @@ def main(argv):
         figures = read_figures(os.path.join(runs, run))
 
         cells = []
-        for figure, least, greatest in FIGURES[bench]:
+        for figure in FIGURES[bench]:
             value = figures.get(figure)
-            verdict = judge(value, least, greatest)
-            text_value = "" if value is None else f"{value:.4g}"
-            if verdict:
-                text_value = f"{text_value} ({verdict})".strip()
-                problems.append(f"{run}: {figure} = {value} against {limit_text(least, greatest)}")
-            cells.append(text_value)
+            cells.append("" if value is None else f"{value:.4g}")
+        verdicts = ROW_LINE.findall(text)
+        for row, verdict, rest in verdicts:
+            if verdict != "met":
+                problems.append(f"{run}: row {row}, {verdict}{rest}")
+        if status == 0 and not verdicts:
+            problems.append(f"{run}: signoff sim printed no row verdict")
         if status is None:
             state = "unfinished"
         elif status == 0:
@@ -167,16 +107,14 @@ def main(argv):
     for bench in [name for name in FIGURES if name in rows]:
         table = sorted(rows[bench], key=lambda row: (CORNERS.index(row[0]) if row[0] in CORNERS else len(CORNERS),
                                                      row[1] != "nominal", row[1]))
-        header = ["Corner", "Passives", "Run"] + [figure for figure, _, _ in FIGURES[bench]]
-        limits = ["limit", "", ""] + [limit_text(least, greatest) for _, least, greatest in FIGURES[bench]]
+        header = ["Corner", "Passives", "Run"] + FIGURES[bench]
         lines.append(f"## {bench}\n")
         lines.append("| " + " | ".join(header) + " |")
         lines.append("|" + "---|" * len(header))
-        lines.append("| " + " | ".join(limits) + " |")
         for row in table:
             lines.append("| " + " | ".join(row) + " |")
         lines.append("")
-    lines.append("## Misses and failed runs\n")
+    lines.append("## Rows missed or not measured, and failed runs\n")
     lines.extend(f"- {problem}" for problem in problems)
     if not problems:
         lines.append("None.")

@@ -15,11 +15,16 @@ below is from the schematic, on the circuit of commit 7283062.
 `make crossings` runs them one at a time through `signoff sim` with the
 configuration crossings/hebo_crossings.toml. It includes the locked limits,
 carries the leaf cells, simulator settings and testbenches of the sign-off
-configuration, and adds the corners below. It is kept outside signoff/, so CI
-never runs it and it signs nothing off. Each run keeps its log and run folder
-under build/crossings, and crossings/summary.py collects the printed figures
-into build/crossings/summary.md, listing every miss and every run that
-failed. `make -j2 crossings` runs the block testbenches and the passive runs
+configuration, and adds the corners below and a row for each block budget
+of the design plan (peak, junction time, turn-off current and cross charge
+of a pulse, detector delays and trip, comparator hysteresis and delay, bias
+start-up). It is kept outside signoff/, so CI never runs it and it signs
+nothing off. Each run keeps its log and run folder under build/crossings.
+`signoff sim` judges the rows, and crossings/summary.py collects the printed
+figures and the row verdicts into build/crossings/summary.md, listing every
+row missed or not measured and every run that failed. The summary judges
+nothing itself. The runs recorded below were made while it still held its
+own copy of the budgets; the rows carry the same bounds. `make -j2 crossings` runs the block testbenches and the passive runs
 side by side. The figures below come from `make crossings`, whose
 single-pulse runs were repeated in a second pass (CROSSING_BENCHES=single_pulse)
 once the passive factors had been moved to scale= (see section 3.2).
