@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: views
 
-views: netlists rtl synth
+views: netlists rtl synth layout
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists
@@ -81,13 +81,20 @@ step-check: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off; SIGNOFF OPEN passes only because every open item is listed
+# The whole sign-off, the converter and its drawn ZCD core; SIGNOFF OPEN
+# passes only because every open item is listed
+SIGNOFF_CONFIGS := hebo hebo_zcd
+
 signoff: views
 	@mkdir -p build
-	signoff run signoff/hebo.toml 2>&1 | tee build/signoff.log
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log; done
 	@echo "---- signoff/pending ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "$$config: $$(tail -n 1 build/signoff-$$config.log)"; \
+	  tail -n 1 build/signoff-$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; done; \
+	  [ $$status = 0 ] || { echo "sign-off failed"; exit 1; }
 
 check: test signoff
 

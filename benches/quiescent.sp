@@ -28,12 +28,16 @@ Vvdd       vddref   0        {vdd}
 Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 
 
-.save i(viin) i(vhold3) i(vhold5) v(xboard.xdut.lson) v(vddref)
+.save i(viin) i(vhold3) i(vhold5) v(xboard.xdut.lson) v(vddref) v(xboard.xdut.cal) v(ready)
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. With no XSPICE device in
 * the deck, Gear integration and the measured tolerances with KLU run it.
+* The trim logic is kit cells here. With 100 ns steps, flip-flops of its
+* counter changed state on a step just after a clock breakpoint with no
+* clock edge, so the search ran short or long and left cal high with the
+* ZCD comparators biased (154 uA). At 20 ns the search ends as the RTL does.
 .option rshunt=1e12 method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
-.tran 5n 60u 0 100n
+.tran 5n 60u 0 20n
 
 .control
 set num_threads=1
@@ -43,10 +47,12 @@ let iout3v3 = -i(vhold3)
 let iout5v0 = -i(vhold5)
 let lson = v(xboard.xdut.lson)
 let vdd = v(vddref)
+let cal = v(xboard.xdut.cal)
+let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata quiescent.txt ivin iout3v3 iout5v0 lson vdd
+wrdata quiescent.txt ivin iout3v3 iout5v0 lson vdd cal ready
 rusage time
 .endc
 .end

@@ -181,12 +181,19 @@ signoff sim.
        inside a pulse at 0.5 ns. The whole-circuit benches count charges
        started with no output sagged and charges repeated inside a pulse.
      - Figures spurious_charges and repeated_charges of the regulation and
-       wake-up benches. No repeated charge was counted. Up to 5 charges a
-       run started ahead of their sag signal, each a latch set within one
-       step after a long idle step, which is a limit of the integration and
-       stays open. make step-check compares the first ten pulses with a
-       fixed 0.1 ns step: the same sequence, peaks and turn-off currents
-       within 0.11 mA (doc/step_check.rst).
+       wake-up benches. Up to 5 charges a run had started ahead of their
+       sag signal: a retried step starts from the rejected solution, and a
+       rejected 100 ns idle step set the sequencer's latches
+       (doc/failures/ctrl_start_latch_rejected_step.rst). A 50 ns filter on
+       the start request in hebo_ctrl and a 20 ns idle step in the benches
+       removed them: 0 spurious and 0 repeated charges in each hand run of
+       the regulation bench (tt, ss and ff, six load points) and of the
+       wake-up bench (tt, ss, ff), signoff sim, schematic. make step-check
+       compares the first ten pulses with a fixed 0.1 ns step: on the
+       present circuit the peaks agree within 0.11 mA, but the order of
+       the outputs differs and the turn-off currents differ by up to
+       1.26 mA against 1 mA (doc/step_check.rst). Open, listed as
+       step_check in signoff/pending.
    * - 19
      - ngspice forces trtol to 1 with any XSPICE device, so d_cosim
        delivered clock edges again and cal rose at 12 us.

@@ -30,7 +30,7 @@ def main(argv):
         figures = benches.wakeup(table)
     elif bench == "quiescent":
         figures, total = benches.supply_current(table, ["ivin", "iout3v3", "iout5v0"],
-                                                benches.QUIESCENT_START)
+                                                benches.QUIESCENT_START, trimmed=True)
         figures["iq_ua"] = total
     elif bench == "zcd_trim":
         figures = ramps.zcd_trim(table)

@@ -168,14 +168,24 @@ QUIESCENT_START = 45e-6
 POWERDOWN_START = 20e-6
 
 
-def supply_current(path, sources, start):
+def supply_current(path, sources, start, trimmed=False):
     """Mean current drawn from each source after start, their drawn total, and
-    the charges in the window, which must be none."""
-    data = load(path, sources + ["lson", "vdd"])
+    the charges in the window, which must be none. With trimmed, the trim
+    logic must have ended its search before the window: cal low and ready
+    high, each having risen once."""
+    data = load(path, sources + ["lson", "vdd"] + (["cal", "ready"] if trimmed else []))
     part = window(data, start, data["time"][-1])
     means = [supply.mean_current(part["time"], part[name]) for name in sources]
     figures = {f"i_{name}_ua": 1e6 * value for name, value in zip(sources, means)}
     rail = float(np.median(part["vdd"]))
+    if trimmed:
+        figures.update(sequence(data, rail))
+        for name, level in (("cal", 0), ("ready", 1)):
+            rises = crossings(data["time"], data[name], 0.5 * rail, +1)
+            high = part[name] > 0.5 * rail
+            if rises.size != 1 or np.any(high != bool(level)):
+                raise MeasureError(f"{name}: the trim search has not ended as the RTL does "
+                                   f"({rises.size} rises, {'low' if level else 'high'} in the window)")
     starts, _ = pulses.charges(part["time"], part["lson"], rail)
     figures["charges"] = starts.size
     return figures, 1e6 * supply.drawn_total(means)

@@ -74,13 +74,4 @@ XMDC5DN   DC5_d   cmph5v0 vss     vss   sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 n
 XMDC5ON   cmp5v0  DC5_d   vss     vss   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDC5OP   cmp5v0  DC5_d   vin     vin   sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cwoff3v3  off3v3  vss 30f
-Cwoff5v0  off5v0  vss 30f
-Cwdone3v3 done3v3 vss 20f
-Cwdone5v0 done5v0 vss 20f
-Cwcmp3v3  cmp3v3  vss 20f
-Cwcmp5v0  cmp5v0  vss 20f
 .ends
