@@ -24,7 +24,9 @@ nothing off. Each run keeps its log and run folder under build/crossings.
 figures and the row verdicts into build/crossings/summary.md, listing every
 row missed or not measured and every run that failed. The summary judges
 nothing itself. The runs recorded below were made while it still held its
-own copy of the budgets; the rows carry the same bounds. `make -j2 crossings` runs the block testbenches and the passive runs
+own copy of the budgets; the rows carry the same bounds. The configuration
+now also simulates the drawn ZCD core extracted, as the sign-off does; the
+runs below had its schematic with estimated wire loads. `make -j2 crossings` runs the block testbenches and the passive runs
 side by side. The figures below come from `make crossings`, whose
 single-pulse runs were repeated in a second pass (CROSSING_BENCHES=single_pulse)
 once the passive factors had been moved to scale= (see section 3.2).
