@@ -17,13 +17,15 @@ Rbpd    bpd_s   bpd 50
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* Each detector first sees a ramp at 10 mV/us that finds its static falling
-* trip, then the release ramp from 200 mV above its output (1.0 mV/ns at
-* 5.0 V, 0.5 mV/ns at 3.3 V). The delay is counted from the static trip.
+* Each detector first settles high for 0.9 us at 100 mV above its output,
+* clear of the re-arm threshold (trip plus up to 18 mV of hysteresis at
+* ff), then sees a ramp at 10 mV/us from 20 mV above that finds its static
+* falling trip, then the release ramp from 200 mV above its output (1.0 mV/ns
+* at 5.0 V, 0.5 mV/ns at 3.3 V). The delay is counted from the static trip.
 Vsw     sw      0  pwl(0 {vdd}
-+ 6u {vdd}      6.1u 5.02    7u 5.02      11u 4.98
++ 6u {vdd}      6.1u 5.10    7u 5.10      7.1u 5.02    11u 4.98
 + 11.1u 5.2     12u 5.2      12.3u 4.9
-+ 12.5u 4.9     12.6u 3.32   13u 3.32     17u 3.28
++ 12.5u 4.9     12.6u 3.40   13u 3.40     13.1u 3.32   17u 3.28
 + 17.1u 3.5     18u 3.5      18.6u 3.2)
 Vzen5   zen5v0  0  pwl(0 0 5u 0 5.002u {vdd} 12.5u {vdd} 12.502u 0)
 Vzen3   zen3v3  0  pwl(0 0 12.5u 0 12.502u {vdd})

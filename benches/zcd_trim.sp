@@ -21,8 +21,10 @@ Vout3v3 out3v3  0  3.3
 * ramped at 10 mV/us and the re-arm points at 20 mV/us.
 *
 * Every falling ramp starts 100 mV above the output after the comparator has
-* been high for 1 us, because a ramp that starts at the re-arm threshold reads
-* an edge of the comparator settling there instead of its trip. The slow part
+* been high for 0.9 us, because a ramp that starts at the re-arm threshold
+* reads an edge of the comparator settling there instead of its trip. The
+* 3.3 V detector is enabled with its step, and the drawn core takes up to
+* 0.12 us (ff) to come up, so its ramps start 1.1 us after the step. The slow part
 * of each trimmed ramp begins 20 mV above the output. measure.ramps holds the
 * same times.
 Vbpd    bpd_s   0  pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
@@ -34,11 +36,11 @@ Rclk    clk_s   clk 50
 
 Vsw     sw      0  pwl(0 {vdd}
 + 2.9u  {vdd}   3.0u  5.100   4.0u  5.100   10.0u 4.950
-+ 10.1u 3.400   11.1u 3.400   17.1u 3.250
++ 10.1u 3.400   11.2u 3.400   17.1u 3.250
 + 17.2u {vdd}   34.5u {vdd}
 + 34.6u 5.100   35.6u 5.100   36.4u 5.020   39.9u 4.985
 + 40.4u 4.985   43.4u 5.045
-+ 43.5u 3.400   44.5u 3.400   45.3u 3.320   48.8u 3.285
++ 43.5u 3.400   44.6u 3.400   45.3u 3.320   48.8u 3.285
 + 49.3u 3.285   52.3u 3.345)
 
 * zen3v3 is off while sw sits near 5.0 V, as in a 5.0 V release

@@ -12,7 +12,10 @@ load hebo_zcd_comp_draw
 # Each row: kind, bulk net, stub direction, channel, then devices as
 # {w l nf drain gate source}. A dash stands for the bulk net (dummy).
 # Matched pieces are equal splits in ABBA or mirrored order with a dummy
-# at both ends of each matched run.
+# at both ends of each matched run. The second and third stages and the
+# output inverters sit at the right ends of their rows, next to the trunks,
+# because their nodes are slewed by a few uA and long tracks to the trunks
+# tripled the detector's delay once extracted.
 set rows {
   bias   {p vh   up   c0} {
     {10   0.5 2 vhe   onb   vh}
@@ -20,8 +23,8 @@ set rows {
     {4    4   1 vbn   ib    vhe}
     {2    4   1 idac  ib    vhe}
     {2    4   1 idac  ib    vhe}
-    {10   4   2 tail2 ib    vhe}
-    {10   4   4 tail3 ib    vhe}
+    {10   4   4 tail2 ib    vhe}
+    {10   4   8 tail3 ib    vhe}
     {10   4   2 f     ib    vhe}
   }
   pairs  {p vh   down c1} {
@@ -33,18 +36,6 @@ set rows {
     {2    0.5 1 insw  gsw   sw}
     {2    0.5 1 inout onb   outp}
     {2    0.5 1 -     -     -}
-    {4    0.5 1 -     -     -}
-    {4    0.5 1 ds    trims tail2}
-    {4    0.5 1 dr    trimr tail2}
-    {4    0.5 1 dr    trimr tail2}
-    {4    0.5 1 ds    trims tail2}
-    {4    0.5 1 -     -     -}
-    {2    0.5 1 -     -     -}
-    {2    0.5 1 dm    ds    tail3}
-    {2    0.5 1 e     dr    tail3}
-    {2    0.5 1 e     dr    tail3}
-    {2    0.5 1 dm    ds    tail3}
-    {2    0.5 1 -     -     -}
     {4    0.5 1 lnor  zen   vh}
     {4    0.5 1 onb   cal   lnor}
     {2    0.5 1 on    onb   vh}
@@ -53,6 +44,18 @@ set rows {
     {2    0.5 1 gsw   calb  vh}
     {2    0.5 1 henb  hyst  vh}
     {2    0.5 1 henb  calb  vh}
+    {4    0.5 1 -     -     -}
+    {4    0.5 1 ds    trims tail2}
+    {4    0.5 1 dr    trimr tail2}
+    {4    0.5 1 dr    trimr tail2}
+    {4    0.5 1 ds    trims tail2}
+    {4    0.5 1 -     -     -}
+    {2    0.5 1 -     -     -}
+    {2    0.5 1 dm    ds    tail3}
+    {2    0.5 1 e     dr    tail3}
+    {2    0.5 1 e     dr    tail3}
+    {2    0.5 1 dm    ds    tail3}
+    {2    0.5 1 -     -     -}
     {2    0.5 1 fb    f     vh}
     {4    0.5 1 opx   fb    vh}
     {4    0.5 1 cmp   onb   opx}
@@ -76,6 +79,8 @@ set rows {
     {2    2   1 trims trims vss}
     {2    2   1 trimr trimr vss}
     {2    2   1 -     -     -}
+    {4    2   2 vg    vbn   vss}
+    {2    2   1 vbn   vbn   vss}
     {0.5  4   1 -     -     -}
     {0.5  4   1 ds    ds    vss}
     {0.5  4   1 dr    dr    vss}
@@ -84,8 +89,6 @@ set rows {
     {0.5  4   1 -     -     -}
     {2    1   1 dm    dm    vss}
     {2    1   1 e     dm    vss}
-    {4    2   2 vg    vbn   vss}
-    {2    2   1 vbn   vbn   vss}
   }
   logic  {n vss  up   c2l} {
     {1    0.5 1 onb   zen   vss}
@@ -97,20 +100,20 @@ set rows {
     {1    0.5 1 henb  hyst  lnd2}
     {1    0.5 1 lnd2  calb  vss}
     {1    0.5 1 vbn   onb   vss}
-    {2    0.5 1 f     e     vss}
-    {1    0.5 1 f     onb   vss}
-    {1    0.5 1 fb    f     vss}
-    {2    0.5 1 cmp   fb    vss}
-    {2    0.5 1 cmp   onb   vss}
-    {1    0.5 1 hs    cmp   vss}
-    {1    0.5 1 hs    henb  vss}
-    {1    0.5 1 hr    hs    vss}
+    {4    12  1 hx    vbn   vss}
+    {4    12  1 trims vbn   vss}
     {0.84 0.5 1 trims hr    trims}
     {0.84 0.5 1 trims hs    hx}
     {0.84 0.5 1 trimr hr    hx}
     {0.84 0.5 1 trimr hs    trimr}
-    {4    12  1 hx    vbn   vss}
-    {4    12  1 trims vbn   vss}
+    {1    0.5 1 hs    cmp   vss}
+    {1    0.5 1 hs    henb  vss}
+    {1    0.5 1 hr    hs    vss}
+    {2    0.5 1 cmp   onb   vss}
+    {2    0.5 1 cmp   fb    vss}
+    {1    0.5 1 f     onb   vss}
+    {1    0.5 1 fb    f     vss}
+    {2    0.5 1 f     e     vss}
   }
 }
 

@@ -27,10 +27,10 @@ class Ramp:
 # slow part, from slow_start to stop.
 RAMPS = [
     Ramp("offset_5v0", "5v0", -1, 4.0e-6,  4.0e-6,  10.0e-6),
-    Ramp("offset_3v3", "3v3", -1, 11.1e-6, 11.1e-6, 17.1e-6),
+    Ramp("offset_3v3", "3v3", -1, 11.2e-6, 11.2e-6, 17.1e-6),
     Ramp("trip_5v0",   "5v0", -1, 35.6e-6, 36.4e-6, 39.9e-6),
     Ramp("rearm_5v0",  "5v0", +1, 40.4e-6, 40.4e-6, 43.4e-6),
-    Ramp("trip_3v3",   "3v3", -1, 44.5e-6, 45.3e-6, 48.8e-6),
+    Ramp("trip_3v3",   "3v3", -1, 44.6e-6, 45.3e-6, 48.8e-6),
     Ramp("rearm_3v3",  "3v3", +1, 49.3e-6, 49.3e-6, 52.3e-6),
 ]
 
