@@ -45,7 +45,11 @@ The table below lists the findings of the first review.
        fewer than two turn-offs or no whole burst cycle.
      - Unit tests of measure/turnoff.py and measure/benches.py; rows
        vout_regulation, turnoff_current_3v3 and turnoff_current_5v0 at the
-       100 uA points.
+       100 uA points. As built, the bench holds each output just above its
+       lower threshold until just before ready, so that one whole burst of
+       each output falls inside a 94 us window at 100 uA (24 us at 1 mA),
+       and the measurement fails unless both outputs are at rest at ready
+       and each has a burst that starts and ends in the window.
    * - 3
      - CI time was undercounted, and an undamped 0.5 nH package rings at
        1 GHz after every edge.
@@ -81,8 +85,11 @@ The table below lists the findings of the first review.
      - moderate
      - Delay at most 8 ns at 1.0 mV/ns (5.0 V) and 12 ns at 0.5 mV/ns
        (3.3 V).
-     - Bench zcd_delay (a make target); rows turnoff_current_3v3 and
-       turnoff_current_5v0.
+     - Bench zcd_delay (make crossings, with the budgets as rows of the
+       crossing configuration); rows turnoff_current_3v3 and
+       turnoff_current_5v0. The drawn core, extracted, misses the budget
+       (19.9 to 26.2 ns, doc/failures/zcd_core_extracted_delay.rst) while
+       the turn-off rows hold; listed under crossings in signoff/pending.
    * - 8
      - One 1 us release timeout lets a missed 5.0 V detection pull 2.4 % of
        a burst back out of out5v0.
@@ -190,10 +197,10 @@ signoff sim.
        the regulation bench (tt, ss and ff, six load points) and of the
        wake-up bench (tt, ss, ff), signoff sim, schematic. make step-check
        compares the first ten pulses with a fixed 0.1 ns step: on the
-       present circuit the peaks agree within 0.11 mA, but the order of
-       the outputs differs and the turn-off currents differ by up to
-       1.26 mA against 1 mA (doc/step_check.rst). Open, listed as
-       step_check in signoff/pending.
+       circuit with the filter and the schematic core the order of the
+       outputs differed, and on commit f5eb5a6 with the drawn core it
+       passed, with the same sequence, peaks within 0.10 mA and turn-off
+       currents within 0.15 mA (doc/step_check.rst).
    * - 19
      - ngspice forces trtol to 1 with any XSPICE device, so d_cosim
        delivered clock edges again and cal rose at 12 us.

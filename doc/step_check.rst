@@ -122,3 +122,88 @@ the first pulse (3.3 V first at one step, 5.0 V first at the other), and the
 turn-off currents, compared pulse by pulse, differed by up to 1.26 mA
 against 1 mA. Both outputs were sagged at the first start, so the order
 follows which request passes the filter first. This case is open.
+
+Run on the circuit with the drawn ZCD core
+==========================================
+
+`make step-check` was run again at tt on commit f5eb5a6, with the drawn
+ZCD core extracted (capacitance only) and the other blocks from their
+schematics, the bench step at 20 ns against a fixed 0.1 ns. It passed on
+all three criteria: the same sequence of outputs (3.3 V first, then
+alternating), peaks within 0.10 mA against 2 mA, and turn-off currents
+within 0.15 mA against 1 mA. The table below lists its pulses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Output
+     - Peak at 20 ns (mA)
+     - Peak at 0.1 ns (mA)
+     - Turn-off at 20 ns (mA)
+     - Turn-off at 0.1 ns (mA)
+   * - 1
+     - 3.3 V
+     - 101.09
+     - 101.15
+     - -6.66
+     - -6.73
+   * - 2
+     - 5.0 V
+     - 101.08
+     - 101.12
+     - -10.29
+     - -10.41
+   * - 3
+     - 3.3 V
+     - 101.43
+     - 101.47
+     - -6.97
+     - -7.01
+   * - 4
+     - 5.0 V
+     - 101.38
+     - 101.46
+     - -10.64
+     - -10.76
+   * - 5
+     - 3.3 V
+     - 101.44
+     - 101.47
+     - -6.99
+     - -7.07
+   * - 6
+     - 5.0 V
+     - 101.42
+     - 101.49
+     - -10.71
+     - -10.81
+   * - 7
+     - 3.3 V
+     - 101.44
+     - 101.47
+     - -7.03
+     - -7.10
+   * - 8
+     - 5.0 V
+     - 101.43
+     - 101.48
+     - -10.72
+     - -10.82
+   * - 9
+     - 3.3 V
+     - 101.44
+     - 101.49
+     - -7.06
+     - -7.12
+   * - 10
+     - 5.0 V
+     - 101.38
+     - 101.49
+     - -10.68
+     - -10.83
+
+The run at the bench's steps took 343 CPU-seconds and the run at 0.1 ns
+1,699 CPU-seconds, with other simulations sharing the machine. The later
+changes to the comparator's wiring (pin and channel order, spacing of the
+node e) were not checked this way.

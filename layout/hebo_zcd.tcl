@@ -76,9 +76,9 @@ set exits(down)  {in out vss vin}
 
 # Global met5 tracks, lowest first; nets on one track never overlap in x
 set channel {
-  vss out5v0 vin sw cal calh
+  vss {trims3v3 trims5v0} {trimr3v3 trimr5v0} {idac3v3 idac5v0}
+  out5v0 vin sw cal calh
   {zenh3v3 zenh5v0} {cmph3v3 cmph5v0} {off3v3 off5v0}
-  {trims3v3 trims5v0} {trimr3v3 trimr5v0} {idac3v3 idac5v0}
 }
 set supplies {vss vin out5v0}
 

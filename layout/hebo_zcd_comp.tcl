@@ -117,7 +117,7 @@ set rows {
   }
 }
 
-set pins {vh vss sw outp ib zen cal hyst trims trimr idac cmp}
+set pins {vh vss idac ib trims trimr outp sw zen cal hyst cmp}
 
 # ------------------------------------------------------------------------------
 # Pitches
@@ -359,11 +359,21 @@ foreach net [concat $pins $nets(c0) $nets(c1) $nets(c1m) $nets(c2) $nets(c2l)] {
   if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
 }
 set trunk_nets [shield_first $trunk_nets]
+puts "trunks $trunk_nets"
+
+# The high-gain node e keeps two empty pitches to each side: beside fb and f
+# its trunk fed the output back into the third stage and the comparator
+# oscillated at its threshold in cal.
+set spaced {e}
 set trunk_x0 [expr {$max_x + 2.0}]
+set slot 0
 foreach net $trunk_nets {
-  set trunk_x($net) [expr {$trunk_x0 + [lsearch -exact $trunk_nets $net] * $trunk_pitch}]
+  if {$net in $spaced} {incr slot 2}
+  set trunk_x($net) [expr {$trunk_x0 + $slot * $trunk_pitch}]
+  incr slot
+  if {$net in $spaced} {incr slot 2}
 }
-set right [expr {$trunk_x0 + [llength $trunk_nets] * $trunk_pitch + 1.2 + $ring_width}]
+set right [expr {$trunk_x0 + $slot * $trunk_pitch + 1.2 + $ring_width}]
 
 # ------------------------------------------------------------------------------
 # Stubs and tracks
