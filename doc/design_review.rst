@@ -34,8 +34,11 @@ The table below lists the findings of the first review.
      - A half-step DAC unit is switched in while cal is high, so the search
        rounds. Step 3.5-4.5 mV, range at least +-26 mV.
      - Rows zcd_trip_3v3 and zcd_trip_5v0 (bench zcd_trim, 10 samples at
-       tt, ss, ff). The logic bench with offsets a quarter step either side
-       of each code boundary is open (logic_bench in signoff/pending).
+       tt, ss, ff). With the drawn core extracted they miss at ff by up to
+       0.3 mV, as the step grows to about 5 mV there and the rounding leans
+       to the negative side (doc/failures/zcd_trim_rounding_ff.rst; open in
+       signoff/pending). The logic bench with offsets a quarter step either
+       side of each code boundary is open (logic_bench in signoff/pending).
    * - 2
      - At 100 uA the hysteresis band takes up to 730 us to droop through, so
        a 300 us window can hold no 5.0 V turn-off.
@@ -248,7 +251,10 @@ signoff sim.
      - moderate
      - The hysteresis current is steered between the two branches, with
        matched dummies on both.
-     - Bench zcd_trim (edges and hysteresis of 30 samples).
+     - Bench zcd_trim (edges and hysteresis of 30 samples). The drawn
+       core chattered again once its hysteresis net hr ran beside the
+       second stage's ds (9.7 fF); the layout now keeps them apart
+       (doc/failures/zcd_core_extracted_delay.rst).
    * - 24
      - out3v3 rose during 5.0 V bursts while sw overshot past MP3's
        lagging gate.

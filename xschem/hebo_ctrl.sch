@@ -26,9 +26,10 @@ C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=sag3v3}
 C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=sag5v0}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l0_X lab=sagany}
 C {sky130_stdcells/nor4_1.sym} 620 0 0 0 {name=Xquiet prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+T {no start until every end signal is gone and the charge-over latch e is clear, so a start cannot race the clear of e} 480 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 -60 0 1 {name=l1_A lab=pd}
-C {devices/lab_pin.sym} 560 -20 0 1 {name=l1_B lab=done3v3}
-C {devices/lab_pin.sym} 560 20 0 1 {name=l1_C lab=done5v0}
+C {devices/lab_pin.sym} 560 -20 0 1 {name=l1_B lab=endany}
+C {devices/lab_pin.sym} 560 20 0 1 {name=l1_C lab=e}
 C {devices/lab_pin.sym} 560 60 0 1 {name=l1_D lab=restq}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l1_Y lab=quiet}
 C {sky130_stdcells/and4_1.sym} 1040 0 0 0 {name=Xstart prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}

@@ -100,11 +100,28 @@ risen past about 0.8 V, so the drain junction conducts for about 1 ns. The
 trim search needs the clock only during the wake-up. The macro gates the
 clock off once ready rises, and the regulation and wake-up testbenches also
 stop the bench clock after ready to save simulation time. The quiescent and
-power-down testbenches keep it running.
+power-down testbenches keep it running, and simulate the trim logic as kit
+cells at steps of at most 20 ns, since longer steps let its counter jump.
+
+The ZCD core (hebo_zcd) is drawn: Magic scripts in layout/ place its two
+comparators with common-centroid input devices, the two DACs with their
+units in one row between dummies, the two latches and the level shifters,
+with vss guard rings, and label every port on metal (`make layout`,
+doc/zcd_core_layout.png). signoff/hebo_zcd.toml checks it (DRC, LVS,
+extraction, its trip row, and a planted missing DAC unit that LVS must
+catch), and every bench of signoff/hebo.toml simulates it extracted with
+its capacitances. The comparator's second and third stages sit next to
+their trunks and run on 20 and 40 uA, because the drawn wiring of those
+nodes tripled the detector's delay (doc/failures).
+
+The sequencer filters its start request for 50 ns and clears the filter as
+soon as the request ends, so that no single solver step can carry a request
+into the start latch (doc/failures).
 
 The whole-circuit testbenches share a board model (benches/include/) with
 the package, the passives and 1 pF on each logic and reference pad. A
-bench-side pacer holds every time step inside a pulse at 0.5 ns. They use
+bench-side pacer holds every time step inside a pulse at 0.5 ns, and no
+step between pulses is longer than 20 ns. They use
 KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, trapezoidal integration with
 xmu 0.4 and xtrtol 7. The output error is read through a 20 MHz bandwidth
 limit, as ripple is on a bench, because the 0.5 nH of each output
@@ -113,8 +130,8 @@ The regulation bench prints the unfiltered figure as vout_peak_error_pct.
 
 ## 3. Set-up
 
-The machine needs ngspice, xschem, Icarus Verilog, Yosys, the SKY130 PDK under
-`$PDK_ROOT` and the sign-off command `signoff`, which is the project's
+The machine needs ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
 sign-off tool: only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -132,10 +149,13 @@ The tests and the whole sign-off, as CI runs them:
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, the sources of their netlists |
+| layout/ | Magic scripts of the drawn ZCD core and its leaf cells |
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
 | benches/ | one ngspice deck a bench, board and passives in benches/include/ |
 | measure/ | Python measurements, tested in tests/ |
-| signoff/ | hebo.toml, the locked limits, the pending list |
-| doc/ | design review table, design failure notes, the step check |
-| tools/ | synthesis netlist conversion and the step-check comparison |
+| signoff/ | hebo.toml, hebo_zcd.toml, the locked limits, the pending list |
+| crossings/ | configuration and summary of the corner crossings (make crossings, outside CI) |
+| tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review table, design failure notes, the step check, the crossings, the layout plot |
+| tools/ | synthesis netlist conversion, the step-check comparison, the layout plot |
