@@ -91,7 +91,7 @@ The table below lists the findings of the first review.
      - Bench zcd_delay (make crossings, with the budgets as rows of the
        crossing configuration); rows turnoff_current_3v3 and
        turnoff_current_5v0. The drawn core, extracted, misses the budget
-       (19.9 to 26.2 ns, doc/failures/zcd_core_extracted_delay.rst) while
+       (19.6 to 25.9 ns, doc/failures/zcd_core_extracted_delay.rst) while
        the turn-off rows hold; listed under crossings in signoff/pending.
    * - 8
      - One 1 us release timeout lets a missed 5.0 V detection pull 2.4 % of
@@ -242,9 +242,13 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The whole CI run took 204 CPU-minutes on 8
-       cores, over the 150 the plan allows, because a pulse at 0.5 ns steps
-       costs 10 to 45 CPU-seconds on this machine.
+     - cpu_s of every bench. The CI run of commit d25fff0 took 127
+       CPU-minutes and 17 min 46 s on 8 cores, under the 150 CPU-minutes
+       allowed. The regulation runs took 278 to 606 CPU-seconds each; the
+       three with one output at 100 uA and the other at 1 mA (500 to 606 s)
+       are over the 8 CPU-minutes aimed at, as their window must hold the
+       light output's whole burst (130 us) while the heavy one pulses 14 to
+       20 times. The wake-up run stops after 10,000 time points in CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

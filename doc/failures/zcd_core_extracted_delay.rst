@@ -41,7 +41,8 @@ and took 0.12 us to come up at ff once drawn, so its ramps now start
 1.1 us after the step, and the zcd_delay bench settles each comparator at
 100 mV before its slow ramp.
 
-The delay stays over the plan's budget: 19.9 / 23.4 ns (5.0 V / 3.3 V
-detector, ff) and 21.9 / 26.2 ns (ss), extracted. The turn-off rows hold
+The delay stays over the plan's budget: 19.6 / 23.2 ns (5.0 V / 3.3 V
+detector, ff) and 21.5 / 25.9 ns (ss), extracted, on commit d25fff0 with
+the later wiring changes of the note on the trim rounding. The turn-off rows hold
 with the margins above; a lead network on the detector input, which the
 plan allows, was not tried.

@@ -28,51 +28,64 @@ successive-approximation trim of both detectors before switching starts.
 
 ## 1. Results
 
-Every figure below is from the schematic, since no layout is drawn yet. The
-specification rows come from a run of `bash .ci/run` on a clean clone of this
-work with the shared material beside it and an empty HOME (30 min 52 s on
-8 cores, 204 CPU-minutes), which ended in `SIGNOFF OPEN`. An earlier run on
-the same circuits and benches gave the same figures. The single-pulse
-figures come from runs of that bench through `signoff sim`, which CI does
-not repeat.
+The figures below come from a run of `bash .ci/run` on a clean clone of
+commit d25fff0, with the shared material beside it and an empty HOME. It
+took 17 min 46 s on 8 cores and 127 CPU-minutes, and it ended in
+`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. The ZCD core is
+the drawn layout, extracted with its capacitances, in every bench. The
+other blocks are simulated from their schematics, as no layout is drawn
+for them.
 
 The table gives each row at each corner it runs.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.68 % | 0.62 % | 0.60 % |
-| Output error, 100 uA / 100 uA (vout_regulation) | 3 % | 0.63 % | 0.60 % | 0.63 % |
-| Output error, one output at 1 mA and one at 100 uA | 3 % | no figure | no figure | no figure |
-| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 89.4 % | 89.4 % | 89.5 % |
-| Efficiency, 100 uA / 100 uA (printed, no row) | | 87.3 % | 87.4 % | 86.3 % |
-| Turn-off current 3.3 V, 1 mA / 100 uA loads on both | +-20 mA | -4.06 to -3.98 mA | -4.65 to -4.58 mA | -8.02 to -3.54 mA |
-| Turn-off current 5.0 V, 1 mA / 100 uA loads on both | +-20 mA | -6.45 to -6.24 mA | -7.18 to -6.85 mA | -5.64 to -5.49 mA |
-| Peak current in the window | 100 mA +-20 % | 101.2 to 101.6 mA | 101.3 to 101.8 mA | 105.6 to 106.1 mA |
-| Wake-up to 3 % | 200 us | no figure | no figure | no figure |
+| Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.67 % | 0.59 % | 0.56 % |
+| Output error, 100 uA / 100 uA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.59 % |
+| Output error, 1 mA / 100 uA (vout_regulation) | 3 % | 0.68 % | 0.61 % | 0.57 % |
+| Output error, 100 uA / 1 mA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.62 % |
+| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 93.5 % | 88.3 % | 94.2 % |
+| Turn-off current 3.3 V, all four load points | +-20 mA | -8.6 to -7.6 mA | -10.9 to -9.4 mA | -7.1 to -6.6 mA |
+| Turn-off current 5.0 V, all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.6 mA | -13.1 to -11.2 mA |
+| Peak current in the window | 100 mA +-20 % | 101.2 to 101.6 mA | 101.3 to 102.3 mA | 105.6 to 106.1 mA |
+| Wake-up to 3 % | 200 us | no figure in CI | no figure in CI | no figure in CI |
 | Quiescent current | 40 uA | 6.64 uA | | |
 | Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA |
 | Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us |
-| 3.3 V detector trip after trim, 10 samples | +-3 mV | -1.86 to 2.01 mV | -1.78 to 1.45 mV | -2.74 to 2.15 mV |
-| 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.06 to 1.53 mV | -1.12 to 0.75 mV | -2.13 to 1.90 mV |
-| 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -15.6 to 11.5 / -17.8 to 7.3 mV | -15.2 to 12.5 / -17.4 to 7.3 mV | -15.2 to 10.4 / -17.1 to 7.4 mV |
-| Detector hysteresis 3.3 V / 5.0 V, 10 samples | printed | 10.8 to 14.9 / 9.3 to 12.2 mV | 7.3 to 11.3 / 6.0 to 8.0 mV | 14.0 to 18.3 / 12.3 to 15.2 mV |
-| Single pulse: peak | 100 mA +-20 % | 101.4 mA | 98.8 mA | 108.4 mA |
-| Single pulse: junction conduction, 5.0 V / 3.3 V pulse | 1.5 ns | 0.92 / 0.96 ns | 0.97 / 0.90 ns | 0.79 / 1.43 ns |
-| Single pulse: sw - vmax3 on the rising edge | 0.4 V | 0.35 V | 0.33 V | 0.34 V |
-| Single pulse: turn-off current 5.0 V / 3.3 V | +-20 mA | -6.6 / -4.0 mA | -6.9 / -4.0 mA | -6.2 / -3.8 mA |
-| Single pulse: charge into out3v3 in a 5.0 V pulse | 0.15 nC | 8.5 pC | 9.1 pC | 8.5 pC |
+| 3.3 V detector trip after trim, 10 samples | +-3 mV | -2.44 to 0.35 mV | -2.46 to 0.83 mV | -3.28 to 2.17 mV (missed) |
+| 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.25 to 0.27 mV | -2.03 to 0.38 mV | -3.03 to 1.65 mV (missed) |
+| 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -7.4 to 7.4 / -9.5 to 13.0 mV | -8.0 to 6.8 / -9.8 to 12.3 mV | -6.8 to 7.6 / -8.5 to 13.1 mV |
+| Detector hysteresis 3.3 V / 5.0 V, 10 samples | printed | 12.7 to 15.9 / 11.1 to 13.7 mV | 10.0 to 12.6 / 8.0 to 9.8 mV | 15.3 to 18.8 / 13.5 to 16.4 mV |
+| hebo_zcd: 5.0 V trip after trim, drawn core, 10 samples (its row runs at tt only) | +-3 mV | -2.25 to 0.27 mV | | |
 
-Every run of the regulation bench printed cal and ready at 20.002 and
-36.005 to 36.009 us, against 20.001 and 36.001 us for the RTL in Icarus
-with the same clock and pd, and no release ran to its timeout. The first
-ten pulses at the benches' own steps match a run at a fixed 0.1 ns step
-within 0.11 mA, in the same sequence (doc/step_check.rst). The output
-error is read through a 20 MHz bandwidth limit. The one-output-heavy points
-and the wake-up have no figure because their transients cost more than CI
-can run. The counts of charges started with no output sagged were 0 at ss,
-4 at tt and 1 to 5 at ff, each a latch of the sequencer set within one step
-after a long idle step under trapezoidal integration (doc/failures). The
-open items, with their reasons, are in `signoff/pending`, which CI prints.
+The drawn core and its three leaf cells have no error in the sign-off's
+DRC (the kit's KLayout deck and Magic's full rules) and match their
+schematics in LVS, and the planted missing DAC unit fails LVS as it must.
+hebo_zcd's own row runs at tt only, as its locked row asks for mismatch
+samples at the typical corner; the same trip on the drawn core at ss and ff
+is hebo's zcd_trip_5v0 row above. Its area is 80,422 um2. Every
+regulation run printed cal and ready at 20.002 and 36.005 to 36.009 us,
+against 20.001 and 36.001 us for the RTL in Icarus with the same clock and
+pd, and no release ran to its timeout. No run counted a charge started
+with no output sagged or a charge repeated inside a pulse. The output error
+is read through a 20 MHz bandwidth limit. Efficiency at the other load
+points is printed but has no row; it ranged from 87.5 to 94.3 %. The
+efficiency of a window that holds one burst of each output moves by a few
+points between nearly equal circuits (93.5 % at tt here, 93.9 % in the run
+before the last sequencer change).
+
+The wake-up has no figure in CI because a whole wake-up costs 37 to 52
+CPU-minutes. Hand runs on commit c31f413 with the schematic core (signoff
+sim, `--at points=300000`) took 78.1 us at tt, 85.5 us at ss and 70.4 us at
+ff. Three regulation runs with one output at 100 uA and the other at 1 mA
+took 500 to 606 CPU-seconds each in CI, over the 8 CPU-minutes aimed at.
+
+`make step-check` on commit f5eb5a6 (drawn core) matched the first ten
+pulses at the benches' own steps with a fixed 0.1 ns step: the same
+sequence, peaks within 0.10 mA and turn-off currents within 0.15 mA
+(doc/step_check.rst). The corner crossings (doc/crossings.rst) were run on
+an earlier circuit with the schematic core. The open items, with their
+reasons, are in `signoff/pending`, which CI prints.
 
 ## 2. Design
 
