@@ -242,13 +242,14 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The CI run of commit d25fff0 took 127
-       CPU-minutes and 17 min 46 s on 8 cores, under the 150 CPU-minutes
-       allowed. The regulation runs took 278 to 606 CPU-seconds each; the
-       three with one output at 100 uA and the other at 1 mA (500 to 606 s)
-       are over the 8 CPU-minutes aimed at, as their window must hold the
-       light output's whole burst (130 us) while the heavy one pulses 14 to
-       20 times. The wake-up run stops after 10,000 time points in CI.
+     - cpu_s of every bench. The CI run of commit 0d5191b took 93
+       CPU-minutes and 12 min 55 s on 8 cores, under the 150 CPU-minutes
+       allowed, with each regulation run at 170 to 459 CPU-seconds. On a
+       more loaded machine (commit d25fff0, 127 CPU-minutes) the three runs
+       with one output at 100 uA and the other at 1 mA took 500 to 606 s,
+       over the 8 CPU-minutes aimed at, as their window must hold the light
+       output's whole burst (130 us) while the heavy one pulses 14 to 20
+       times. The wake-up run stops after 10,000 time points in CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

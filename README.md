@@ -29,9 +29,10 @@ successive-approximation trim of both detectors before switching starts.
 ## 1. Results
 
 The figures below come from a run of `bash .ci/run` on a clean clone of
-commit d25fff0, with the shared material beside it and an empty HOME. It
-took 17 min 46 s on 8 cores and 127 CPU-minutes, and it ended in
-`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. The ZCD core is
+commit 0d5191b, with the shared material beside it and an empty HOME. It
+took 12 min 55 s on 8 cores and 93 CPU-minutes, and it ended in
+`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. A run of commit
+d25fff0, whose circuits and benches are the same, gave the same figures. The ZCD core is
 the drawn layout, extracted with its capacitances, in every bench. The
 other blocks are simulated from their schematics, as no layout is drawn
 for them.
@@ -77,8 +78,10 @@ before the last sequencer change).
 The wake-up has no figure in CI because a whole wake-up costs 37 to 52
 CPU-minutes. Hand runs on commit c31f413 with the schematic core (signoff
 sim, `--at points=300000`) took 78.1 us at tt, 85.5 us at ss and 70.4 us at
-ff. Three regulation runs with one output at 100 uA and the other at 1 mA
-took 500 to 606 CPU-seconds each in CI, over the 8 CPU-minutes aimed at.
+ff. The regulation runs took 170 to 459 CPU-seconds each. On a more
+loaded machine (the run of d25fff0, 127 CPU-minutes in all) the three with
+one output at 100 uA and the other at 1 mA took 500 to 606 CPU-seconds,
+over the 8 CPU-minutes aimed at.
 
 `make step-check` on commit f5eb5a6 (drawn core) matched the first ten
 pulses at the benches' own steps with a fixed 0.1 ns step: the same
