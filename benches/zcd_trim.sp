@@ -24,9 +24,9 @@ Vout3v3 out3v3  0  3.3
 * been high for 0.9 us, because a ramp that starts at the re-arm threshold
 * reads an edge of the comparator settling there instead of its trip. The
 * 3.3 V detector is enabled with its step, and the drawn core takes up to
-* 0.12 us (ff) to come up, so its ramps start 1.1 us after the step. The slow part
-* of each trimmed ramp begins 20 mV above the output. measure.ramps holds the
-* same times.
+* 0.12 us (ff) to come up, so its ramps start 1.1 us after the step. The
+* slow part of each trimmed ramp begins 20 mV above the output.
+* measure.ramps holds the same times.
 Vbpd    bpd_s   0  pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 Rbpd    bpd_s   bpd 50
 Vlpd    lpd_s   0  pwl(0 {vdd} 1u {vdd} 1.002u 0)

@@ -179,13 +179,12 @@ def supply_current(path, sources, start, trimmed=False):
     figures = {f"i_{name}_ua": 1e6 * value for name, value in zip(sources, means)}
     rail = float(np.median(part["vdd"]))
     if trimmed:
-        figures.update(sequence(data, rail))
-        for name, level in (("cal", 0), ("ready", 1)):
+        for name, high in (("cal", False), ("ready", True)):
             rises = crossings(data["time"], data[name], 0.5 * rail, +1)
-            high = part[name] > 0.5 * rail
-            if rises.size != 1 or np.any(high != bool(level)):
+            if rises.size != 1 or np.any((part[name] > 0.5 * rail) != high):
                 raise MeasureError(f"{name}: the trim search has not ended as the RTL does "
-                                   f"({rises.size} rises, {'low' if level else 'high'} in the window)")
+                                   f"({rises.size} rises, {'high' if high else 'low'} expected in the window)")
+            figures[f"t_{name}_us"] = 1e6 * rises[0]
     starts, _ = pulses.charges(part["time"], part["lson"], rail)
     figures["charges"] = starts.size
     return figures, 1e6 * supply.drawn_total(means)

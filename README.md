@@ -112,7 +112,9 @@ levels above the leaves are hand-written SPICE in netlist/.
 
 A pulse ends its dead time on sw itself. A thick-oxide detector of sw,
 precharged only during the charge, lets the chosen PMOS turn on once sw has
-risen past about 0.8 V, so the drain junction conducts for about 1 ns. The
+risen past about 0.8 V. The single-pulse bench (signoff sim, schematic,
+before the drawn core) measured the drain junction conducting for 0.79 to
+1.43 ns over tt, ss and ff against 1.5 ns. The
 trim search needs the clock only during the wake-up. The macro gates the
 clock off once ready rises, and the regulation and wake-up testbenches also
 stop the bench clock after ready to save simulation time. The quiescent and
@@ -128,11 +130,13 @@ extraction, its trip row, and a planted missing DAC unit that LVS must
 catch), and every bench of signoff/hebo.toml simulates it extracted with
 its capacitances. The comparator's second and third stages sit next to
 their trunks and run on 20 and 40 uA, because the drawn wiring of those
-nodes tripled the detector's delay (doc/failures).
+nodes had tripled the detector's delay (zcd_delay bench by hand, extracted
+core, doc/failures).
 
 The sequencer filters its start request for 50 ns and clears the filter as
 soon as the request ends, so that no single solver step can carry a request
-into the start latch (doc/failures).
+into the start latch. A pulse starts only once every end signal of the one
+before is gone and its charge-over latch is clear (doc/failures).
 
 The whole-circuit testbenches share a board model (benches/include/) with
 the package, the passives and 1 pF on each logic and reference pad. A
@@ -141,8 +145,9 @@ step between pulses is longer than 20 ns. They use
 KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, trapezoidal integration with
 xmu 0.4 and xtrtol 7. The output error is read through a 20 MHz bandwidth
 limit, as ripple is on a bench, because the 0.5 nH of each output
-capacitor gives spikes of up to 0.35 V lasting 0.2 ns at every switch edge.
-The regulation bench prints the unfiltered figure as vout_peak_error_pct.
+capacitor gives a sub-nanosecond spike at every switch edge. The regulation
+bench prints the unfiltered figure as vout_peak_error_pct, 8.9 to 9.9 % in
+the CI run of 0d5191b (extracted core).
 
 ## 3. Set-up
 
