@@ -72,8 +72,8 @@ with no output sagged or a charge repeated inside a pulse. The output error
 is read through a 20 MHz bandwidth limit. Efficiency at the other load
 points is printed but has no row; it ranged from 87.5 to 94.3 %. The
 efficiency of a window that holds one burst of each output moves by a few
-points between nearly equal circuits (93.5 % at tt here, 93.9 % in the run
-before the last sequencer change).
+points between nearly equal circuits (93.5 % at tt here, 92.7 % and 93.9 %
+in the CI runs of d203655 and f5eb5a6).
 
 The wake-up has no figure in CI because a whole wake-up costs 37 to 52
 CPU-minutes. Hand runs on commit c31f413 with the schematic core (signoff
