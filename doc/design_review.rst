@@ -37,8 +37,10 @@ The table below lists the findings of the first review.
        tt, ss, ff). With the drawn core extracted they miss at ff by up to
        0.3 mV, as the step grows to about 5 mV there and the rounding leans
        to the negative side (doc/failures/zcd_trim_rounding_ff.rst; open in
-       signoff/pending). The logic bench with offsets a quarter step either
-       side of each code boundary is open (logic_bench in signoff/pending).
+       signoff/pending). Row logic_bench (bench trim_logic) runs the
+       search against a detector model at offsets a quarter step either
+       side of every code boundary, with steps of 3.5 and 4.5 mV, and
+       checks each code against the rounded one.
    * - 2
      - At 100 uA the hysteresis band takes up to 730 us to droop through, so
        a 300 us window can hold no 5.0 V turn-off.
@@ -66,7 +68,8 @@ The table below lists the findings of the first review.
      - serious
      - The trim logic sits behind a kit clock gate closed by pd.
      - Row powerdown_current, with clk running at 1 MHz and the trim logic
-       as kit transistor cells.
+       as kit transistor cells. Row logic_bench counts every gated clock
+       edge and trim flop change while pd is high or after ready.
    * - 5
      - The model's cold start began normal pulses into a discharged 3.3 V
        output, whose release never reaches zero current.
@@ -116,8 +119,10 @@ The table below lists the findings of the first review.
      - pd's fall releases the trim reset asynchronously to clk.
      - moderate
      - Two-flop reset synchroniser.
-     - Open: the logic bench that releases pd at several clock phases is
-       not built (logic_bench in signoff/pending).
+     - Row logic_bench: pd released at ten clock phases, six of them
+       within 4 ns of a rising edge, and raised at twelve points of the
+       search. Row logic_reset: no output unknown after pd rises or falls,
+       on the RTL and the gate-level netlist.
    * - 12
      - The regulation budget left out a pulse step and the output
        comparator's delay.

@@ -138,6 +138,20 @@ soon as the request ends, so that no single solver step can carry a request
 into the start latch. A pulse starts only once every end signal of the one
 before is gone and its charge-over latch is clear (doc/failures).
 
+The trim search is checked in Icarus against a real-number model of each
+detector (model/hebo_detector.sv). The model's comparator is high when the
+offset plus (code - 8) steps is positive during cal, and the residual after
+cal is the offset plus (code - 7.5) steps, so the search must end on the
+rounded code. The testbench in tests/logic/ runs 70 searches with both
+detectors at different offsets and steps of 3.5 and 4.5 mV. They cover a
+quarter step either side of every code boundary, the clamps at both ends,
+pd released at ten clock phases and pd raised at twelve points of a
+search. It also checks that the clock gate passes no edge to the trim flops
+while pd is high or after ready. The reset test samples every output after
+each pd edge on the RTL and on the gate-level netlist from `make synth`.
+`make logic` runs both, and the trim_logic bench of signoff/hebo.toml runs
+the same script.
+
 The whole-circuit testbenches share a board model (benches/include/) with
 the package, the passives and 1 pF on each logic and reference pad. A
 bench-side pacer holds every time step inside a pulse at 0.5 ns, and no
@@ -173,10 +187,11 @@ The tests and the whole sign-off, as CI runs them:
 | layout/ | Magic scripts of the drawn ZCD core and its leaf cells |
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
+| model/ | real-number SystemVerilog models: the ZCD detector as the trim search sees it |
 | benches/ | one ngspice deck a bench, board and passives in benches/include/ |
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, hebo_zcd.toml, the locked limits, the pending list |
 | crossings/ | configuration and summary of the corner crossings (make crossings, outside CI) |
-| tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the measurements, test inputs in tests/cases/, the trim logic testbenches in tests/logic/, planted faults in tests/faults/ |
 | doc/ | design review table, design failure notes, the step check, the crossings, the layout plot |
 | tools/ | synthesis netlist conversion, the step-check comparison, the layout plot |
