@@ -14,7 +14,7 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl synth views layout layout-plot test signoff check bench regulation step-check clean \
-        crossings crossing-blocks crossing-passives
+        crossings crossing-blocks crossing-passives flow
 
 all: views
 
@@ -162,6 +162,10 @@ build/synth/hebo_trim.json: flow/synth.ys $(RTL)
 build/synth/hebo_trim_cells.spice: build/synth/hebo_trim.json tools/synth_netlist_to_spice.py
 	$(PYTHON) tools/synth_netlist_to_spice.py $< $@ --top hebo_trim_top --name hebo_trim_logic \
 	  --ports "$(TRIM_PORTS)"
+
+# Routed layout from the OpenROAD flow, outputs under build/flow
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build

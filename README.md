@@ -121,6 +121,17 @@ stop the bench clock after ready to save simulation time. The quiescent and
 power-down testbenches keep it running, and simulate the trim logic as kit
 cells at steps of at most 20 ns, since longer steps let its counter jump.
 
+The trim logic is also placed and routed by the stock OpenROAD flow on
+sky130hd (`make flow`, outputs in build/flow). It is timed on the final
+database with its extracted parasitics at the kit's ss_100C_1v60 and
+ff_n40C_1v95 Liberty corners, one corner per OpenSTA session, with a 5 %
+derate early and late. pd, cmp3v3 and cmp5v0 have no clock, so they are
+bounded at 20 ns to their first synchroniser stage and the clock gate, and
+the outputs at 20 ns from the clock pin, with no hold check on either. The
+flow repairs hold with a 0.1 ns margin once the clock tree is built. The
+tie cell is kept one site from its neighbours because conb_1 beside some
+cells breaks the npc.2 rule, which the flow's own DRC deck does not check.
+
 The ZCD core (hebo_zcd) is drawn: Magic scripts in layout/ place its two
 comparators with common-centroid input devices, the two DACs with their
 units in one row between dummies, the two latches and the level shifters,
@@ -152,7 +163,8 @@ the CI run of 0d5191b (extracted core).
 ## 3. Set-up
 
 The machine needs ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
+KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
+PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
 sign-off tool: only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -173,6 +185,7 @@ The tests and the whole sign-off, as CI runs them:
 | layout/ | Magic scripts of the drawn ZCD core and its leaf cells |
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
+| flow/ | Yosys script for the transistor benches, and the OpenROAD flow of the trim logic with its SDC (make flow) |
 | benches/ | one ngspice deck a bench, board and passives in benches/include/ |
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, hebo_zcd.toml, the locked limits, the pending list |
