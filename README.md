@@ -83,6 +83,16 @@ loaded machine (the run of d25fff0, 127 CPU-minutes in all) the three with
 one output at 100 uA and the other at 1 mA took 500 to 606 CPU-seconds,
 over the 8 CPU-minutes aimed at.
 
+The routed trim logic (section 2) met its three rows in a run of
+`signoff sim signoff/hebo.toml trim_flow` on commit 11d7ce8, outside the CI
+run above. Its worst setup slack was 17.53 ns at ss_100C_1v60 (an output
+path against its 20 ns bound) and its worst hold slack 0.104 ns at
+ff_n40C_1v95, against a repair margin of 0.1 ns. The flow's own final
+report, with both corners in one session, gave 0.093 ns. The router's DRC,
+the antenna check, KLayout's DRC and the final report's slew, fanout,
+capacitance, setup and hold counts found no violation. The run took 95 s
+and 1.6 CPU-minutes on one thread.
+
 `make step-check` on commit f5eb5a6 (drawn core) matched the first ten
 pulses at the benches' own steps with a fixed 0.1 ns step: the same
 sequence, peaks within 0.10 mA and turn-off currents within 0.15 mA
