@@ -14,7 +14,7 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl synth logic views layout layout-plot test signoff check bench regulation step-check clean \
-        crossings crossing-blocks crossing-passives
+        crossings crossing-blocks crossing-passives flow
 
 all: views
 
@@ -166,6 +166,10 @@ build/synth/hebo_trim_cells.spice: build/synth/hebo_trim.json tools/synth_netlis
 # Trim search testbench and reset test, on the RTL and the gate-level netlist
 logic: synth
 	bash tests/logic/run.sh
+
+# Routed layout from the OpenROAD flow, outputs under build/flow
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build

@@ -83,6 +83,16 @@ loaded machine (the run of d25fff0, 127 CPU-minutes in all) the three with
 one output at 100 uA and the other at 1 mA took 500 to 606 CPU-seconds,
 over the 8 CPU-minutes aimed at.
 
+The routed trim logic (section 2) met its three rows in a run of
+`signoff sim signoff/hebo.toml trim_flow` on commit 11d7ce8, outside the CI
+run above. Its worst setup slack was 17.53 ns at ss_100C_1v60 (an output
+path against its 20 ns bound) and its worst hold slack 0.104 ns at
+ff_n40C_1v95, against a repair margin of 0.1 ns. The flow's own final
+report, with both corners in one session, gave 0.093 ns. The router's DRC,
+the antenna check, KLayout's DRC and the final report's slew, fanout,
+capacitance, setup and hold counts found no violation. The run took 95 s
+and 1.6 CPU-minutes on one thread.
+
 `make step-check` on commit f5eb5a6 (drawn core) matched the first ten
 pulses at the benches' own steps with a fixed 0.1 ns step: the same
 sequence, peaks within 0.10 mA and turn-off currents within 0.15 mA
@@ -120,6 +130,17 @@ clock off once ready rises, and the regulation and wake-up testbenches also
 stop the bench clock after ready to save simulation time. The quiescent and
 power-down testbenches keep it running, and simulate the trim logic as kit
 cells at steps of at most 20 ns, since longer steps let its counter jump.
+
+The trim logic is also placed and routed by the stock OpenROAD flow on
+sky130hd (`make flow`, outputs in build/flow). It is timed on the final
+database with its extracted parasitics at the kit's ss_100C_1v60 and
+ff_n40C_1v95 Liberty corners, one corner per OpenSTA session, with a 5 %
+derate early and late. pd, cmp3v3 and cmp5v0 have no clock, so they are
+bounded at 20 ns to their first synchroniser stage and the clock gate, and
+the outputs at 20 ns from the clock pin, with no hold check on either. The
+flow repairs hold with a 0.1 ns margin once the clock tree is built. The
+tie cell is kept one site from its neighbours because conb_1 beside some
+cells breaks the npc.2 rule, which the flow's own DRC deck does not check.
 
 The ZCD core (hebo_zcd) is drawn: Magic scripts in layout/ place its two
 comparators with common-centroid input devices, the two DACs with their
@@ -166,7 +187,8 @@ the CI run of 0d5191b (extracted core).
 ## 3. Set-up
 
 The machine needs ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
+KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
+PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is the project's
 sign-off tool: only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -188,6 +210,7 @@ The tests and the whole sign-off, as CI runs them:
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
 | model/ | real-number SystemVerilog models: the ZCD detector as the trim search sees it |
+| flow/ | Yosys script for the transistor benches, and the OpenROAD flow of the trim logic with its SDC (make flow) |
 | benches/ | one ngspice deck a bench, board and passives in benches/include/ |
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, hebo_zcd.toml, the locked limits, the pending list |
