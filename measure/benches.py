@@ -84,9 +84,12 @@ def regulation(path):
     figures["vout_3v3_mean_v"] = float(np.mean(part["vo3"]))
     figures["vout_5v0_mean_v"] = float(np.mean(part["vo5"]))
 
+    rest_begin, rest_end = efficiency.window_at_rest(time, data["il"], begin)
+    rest = window(data, rest_begin, rest_end)
     figures["efficiency_pct"] = efficiency.efficiency_pct(
-        part["time"], part["vin"], part["iin"],
-        [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])], OUTPUT_CAPACITANCE)
+        rest["time"], rest["vin"], rest["iin"],
+        [(rest["vo3"], rest["io3"]), (rest["vo5"], rest["io5"])], OUTPUT_CAPACITANCE)
+    figures["efficiency_window_us"] = 1e6 * (rest_end - rest_begin)
 
     ioff = {}
     for label, gate, rail_name in (("3v3", "gp3", "vmax3"), ("5v0", "gp5", "vh")):

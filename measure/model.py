@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from . import benches, efficiency
-from .waveform import MeasureError, crossings, load, window
+from . import benches
+from .waveform import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -35,9 +35,6 @@ PULSE_FIGURES = ["ipk5", "ipk3", "r_mn", "r_mp5", "r_mp3", "t_detect5", "t_detec
                  "e_drive_vin5", "e_drive_vin3", "e_drive_vh5", "e_drive_vh3",
                  "q_sub5", "q_sub3"]
 VCOMP_FIGURES = ["vfall", "vrise", "delay_us"]
-
-SETTLE_AFTER_READY = 0.5e-6
-REST_CURRENT = 1e-3
 
 # Model runs: the window of the efficiency run, the longest cold start and
 # the hold of each load step
@@ -70,53 +67,6 @@ def efficiency_delta_pts(model_pct, transistor_pct):
         if not 0.0 < value <= 100.0:
             raise MeasureError(f"{label} efficiency {value:g} % is not a percentage")
     return model_pct - transistor_pct
-
-
-def rest_before(time, inductor_current, stop, level=1e-3, quiet=200e-9):
-    """Latest instant up to stop at which the inductor has carried less than
-    level for at least quiet, so that no pulse current flows in the output
-    capacitors' ESR and ESL."""
-    keep = time <= stop
-    time, busy = time[keep], np.abs(inductor_current[keep]) >= level
-    if time.size == 0:
-        raise MeasureError("no samples before the end of the window")
-    busy_times = time[busy]
-    if busy_times.size == 0 or time[-1] - busy_times[-1] >= quiet:
-        return float(time[-1])
-    gaps = np.diff(busy_times)
-    long_enough = np.nonzero(gaps >= quiet)[0]
-    if long_enough.size == 0:
-        raise MeasureError("the inductor is never at rest in the window")
-    last = long_enough[-1]
-    return float(busy_times[last] + 0.5 * gaps[last])
-
-
-def transistor_efficiency(path):
-    """Efficiency of a regulation run from ready to the last instant at rest.
-
-    Over a window of a few tens of pulses the energy stored in the output
-    capacitors weighs as much as the load's, so both ends of the window are
-    taken with no pulse current in the capacitors. The window opens 0.5 us
-    after ready, once the outputs have settled from the kick of the logic's
-    edges (about 1 mV).
-    """
-    data = load(path, benches.REGULATION_COLUMNS)
-    time = data["time"]
-    rail = float(np.median(data["vdd"]))
-    ready = crossings(time, data["ready"], 0.5 * rail, +1)
-    if ready.size == 0:
-        raise MeasureError("ready never rose")
-    begin = ready[0] + SETTLE_AFTER_READY
-    settling = (time >= ready[0]) & (time <= begin)
-    if np.any(np.abs(data["il"][settling]) >= REST_CURRENT):
-        raise MeasureError("a pulse starts within 0.5 us of ready")
-    end = rest_before(time, data["il"], time[-1])
-    if end - begin < 10e-6:
-        raise MeasureError(f"window at rest of {1e6 * (end - begin):.1f} us is too short")
-    part = window(data, begin, end)
-    return efficiency.efficiency_pct(part["time"], part["vin"], part["iin"],
-                                     [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])],
-                                     benches.OUTPUT_CAPACITANCE), end - begin
 
 
 def assemble(deck_path, header, netlist, params=None):
@@ -171,6 +121,13 @@ def simulate(name, deck_path, folder, header, netlist, params=None):
     if re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
         raise MeasureError(f"{name}: simulation failed, see {log}")
     return text, run_folder
+
+
+def transistor_efficiency(path):
+    """Efficiency of a regulation run over its window at rest, and the
+    window's length."""
+    figures, _ = benches.regulation(path)
+    return figures["efficiency_pct"], 1e-6 * figures["efficiency_window_us"]
 
 
 def model_arguments(power, idle, pulse, vcomp, vin):

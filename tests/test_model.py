@@ -6,10 +6,9 @@ import os
 import shutil
 import subprocess
 
-import numpy as np
 import pytest
 
-from measure import benches, model
+from measure import model
 from measure.waveform import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -64,67 +63,8 @@ def test_delta_of_no_percentage_fails(model_pct, transistor_pct):
 
 
 # ------------------------------------------------------------------------------
-# Window at rest
+# Transistor run
 # ------------------------------------------------------------------------------
-
-def test_rest_is_found_before_a_late_pulse():
-    time = np.arange(0.0, 10e-6, 1e-9)
-    current = np.where((time > 2e-6) & (time < 2.5e-6), 0.1, 0.0)
-    current += np.where(time > 9.9e-6, 0.1, 0.0)
-    end = model.rest_before(time, current, time[-1])
-    assert 2.5e-6 < end < 9.9e-6
-    assert end == pytest.approx(0.5 * (2.5e-6 + 9.9e-6), abs=2e-9)
-
-
-def test_quiet_end_is_kept():
-    time = np.arange(0.0, 10e-6, 1e-9)
-    current = np.where((time > 2e-6) & (time < 2.5e-6), 0.1, 0.0)
-    assert model.rest_before(time, current, time[-1]) == pytest.approx(time[-1])
-
-
-def test_never_at_rest_fails():
-    time = np.arange(0.0, 10e-6, 1e-9)
-    current = 0.1 * (np.sin(2 * np.pi * time / 100e-9) > -2)
-    with pytest.raises(MeasureError):
-        model.rest_before(time, current, time[-1])
-
-
-def regulation_table(path, pulse_at, efficiency):
-    """A regulation table with one burst of input energy, of which the given
-    share reaches out5v0's capacitor, and ready at 1 us."""
-    time = np.arange(0.0, 30e-6, 10e-9)
-    columns = {name: np.zeros_like(time) for name in benches.REGULATION_COLUMNS}
-    columns["vdd"][:] = 1.8
-    columns["vin"][:] = 1.8
-    columns["ready"] = np.where(time > 1e-6, 1.8, 0.0)
-    burst = (time >= pulse_at) & (time < pulse_at + 1e-6)
-    columns["iin"] = np.where(burst, 10e-3, 0.0)
-    columns["il"] = np.where(burst, 0.1, 0.0)
-    energy_in = np.trapezoid(1.8 * columns["iin"], time)
-    stored = efficiency * energy_in
-    final = np.sqrt(5.0 ** 2 + 2 * stored / benches.OUTPUT_CAPACITANCE)
-    columns["vo5"] = np.where(time >= pulse_at + 1e-6, final,
-                              np.where(burst, 5.0 + (final - 5.0) * (time - pulse_at) / 1e-6, 5.0))
-    columns["vo3"][:] = 3.3
-    names = ["time"] + benches.REGULATION_COLUMNS
-    table = np.column_stack([time] + [columns[name] for name in benches.REGULATION_COLUMNS])
-    np.savetxt(path, table, header=" ".join(names), comments="")
-
-
-def test_transistor_efficiency_of_a_known_burst(tmp_path):
-    path = tmp_path / "regulation.txt"
-    regulation_table(path, 10e-6, 0.85)
-    efficiency, span = model.transistor_efficiency(str(path))
-    assert efficiency == pytest.approx(85.0, abs=0.5)
-    assert span > 20e-6
-
-
-def test_transistor_efficiency_with_a_pulse_at_ready_fails(tmp_path):
-    path = tmp_path / "regulation.txt"
-    regulation_table(path, 1.2e-6, 0.85)
-    with pytest.raises(MeasureError, match="within 0.5 us of ready"):
-        model.transistor_efficiency(str(path))
-
 
 def test_transistor_efficiency_of_a_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
