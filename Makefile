@@ -14,7 +14,7 @@ CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl synth logic views layout layout-plot test signoff check bench regulation step-check clean \
-        crossings crossing-blocks crossing-passives flow
+        crossings crossing-blocks crossing-passives flow wakeup-hand plots
 
 all: views
 
@@ -97,6 +97,22 @@ signoff: views
 	  [ $$status = 0 ] || { echo "sign-off failed"; exit 1; }
 
 check: test signoff
+
+# A whole wake-up by hand, outside CI (37 to 52 CPU-minutes). The copy of the
+# configuration raises the wake-up bench's time limit, the only one at 15.
+wakeup-hand: views
+	sed -e 's/^minutes = 15$$/minutes = 90/' signoff/hebo.toml > build/hebo_hand.toml
+	signoff sim build/hebo_hand.toml wakeup --corner $(CORNER) --at points=300000 \
+	  --out build/wakeup-$(CORNER)
+
+# Datasheet plots from the last whole sign-off (make signoff), the hand
+# wake-up at tt and the model bench's tt run; PLOT_SOURCE names those runs
+PLOT_SOURCE ?= local runs
+plots:
+	$(PYTHON) tools/plots.py --spec build/signoff/hebo/spec \
+	  --model build/signoff/hebo/spec/model/tt/model_arguments.txt \
+	  --wakeup build/wakeup-tt/spec/wakeup/tt_points_300000.0/wakeup.txt \
+	  --source "$(PLOT_SOURCE)"
 
 # ------------------------------------------------------------------------------
 # Corner crossings
