@@ -283,15 +283,21 @@ module hebo_model;
     // -------------------------------------------------------------------------
     // Controller
     // -------------------------------------------------------------------------
-    // Pulses alternate while both outputs request. A 3.3 V pulse whose
-    // release is handed to out5v0 is only started while out5v0 sags too, so
-    // that a low out3v3 cannot charge out5v0 past its regulation.
+    // Pulses alternate while both outputs request. While out3v3 is low,
+    // out5v0's request starts a 3.3 V pulse whose release is handed on to
+    // out5v0, and out3v3's own request starts nothing, so out3v3 charges
+    // with every pulse and out5v0 is never charged past its regulation.
     task automatic run(input real t_end, input real t_ready_at);
         bit request3, request5;
         while (now < t_end) begin
             compare();
-            request5 = (sag5 > 0.5);
-            request3 = (sag3 > 0.5) && (v3 >= vin + v_handoff3 || request5);
+            if (v3 < vin + v_handoff3) begin
+                request3 = (sag5 > 0.5);
+                request5 = 0;
+            end else begin
+                request3 = (sag3 > 0.5);
+                request5 = (sag5 > 0.5);
+            end
             if (now >= t_ready_at && (request3 || request5)) begin
                 if (request3 && request5) pulse(last_output == 5 ? 3 : 5);
                 else                      pulse(request5 ? 5 : 3);
