@@ -8,6 +8,7 @@
 .include $ROOT/benches/include/trim_rtl.spice
 .include $ROOT/netlist/hebo_zcd.spice
 .include $ROOT/netlist/hebo_top.spice
+.include $ROOT/benches/include/pacer.spice
 
 * 0 raises pd during the charge, 1 during the release
 .param phase = 0
@@ -60,10 +61,9 @@ Cpdraw     pd_s     0        2p
 + v(xboard.xdut.rel3v3) v(xboard.xdut.trim5v0_3) v(xboard.xdut.trim5v0_2)
 + v(xboard.xdut.trim5v0_1) v(xboard.xdut.trim5v0_0) v(xboard.xdut.trim3v3_3)
 + v(xboard.xdut.trim3v3_2) v(xboard.xdut.trim3v3_1) v(xboard.xdut.trim3v3_0)
-* KLU for speed; the shunt to ground (5 pA a node at 5 V) gives the floating
-* nodes of the powered-down blocks a defined operating point
-.option klu rshunt=1e12
-.tran 2n {tstop} 0 100n
+* The solver settings and the pacer of the regulation bench
+.option rshunt=1e12 xmu=0.4 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.tran 2n {tstop} 0 20n
 
 .control
 set num_threads=1

@@ -108,11 +108,11 @@ meas tran p_vh3_rest avg p_vh3 from=0.6u to=0.95u
 * ------------------------------------------------------------------------------
 * 5.0 V pulse (window 0.95 to 2.35 us)
 * ------------------------------------------------------------------------------
-* The on-resistances are read at half the peak on the way up and down, the
+* The on-resistances are read at 50 mA on the way up and down, the
 * detector delay from the zero of the winding current to the PMOS gate
 * crossing its threshold.
 meas tran ipk5 max ilm from=0.95u to=2.35u
-meas tran tpk5 when ilm=ipk5 from=0.95u to=2.35u
+meas tran tpk5 when ilm=0.08 rise=1 from=0.95u
 meas tran rmn5 find ron_mn when ilm=0.05 rise=1 from=0.95u
 meas tran rmp5 find ron_mp5 when ilm=0.05 fall=1 from=$&tpk5
 meas tran tzero5 when ilm=0 fall=1 from=$&tpk5
@@ -130,7 +130,7 @@ meas tran e_o5 integ p_o5 from=0.95u to=2.35u
 * 3.3 V pulse (window 2.35 to 4 us)
 * ------------------------------------------------------------------------------
 meas tran ipk3 max ilm from=2.35u to=4u
-meas tran tpk3 when ilm=ipk3 from=2.35u to=4u
+meas tran tpk3 when ilm=0.08 rise=1 from=2.35u
 meas tran rmn3 find ron_mn when ilm=0.05 rise=1 from=2.35u
 meas tran rmp3 find ron_mp3 when ilm=0.05 fall=1 from=$&tpk3
 meas tran tzero3 when ilm=0 fall=1 from=$&tpk3
