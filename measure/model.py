@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from . import benches
-from .waveform import MeasureError
+from . import benches, efficiency
+from .waveform import MeasureError, crossings, load, window
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -124,10 +124,30 @@ def simulate(name, deck_path, folder, header, netlist, params=None):
 
 
 def transistor_efficiency(path):
-    """Efficiency of a regulation run over its window at rest, and the
-    window's length."""
-    figures, _ = benches.regulation(path)
-    return figures["efficiency_pct"], 1e-6 * figures["efficiency_window_us"]
+    """Efficiency of a regulation run over its window at rest, the window's
+    length and whether it ends at rest.
+
+    Only the energy books are read, not the burst checks of the regulation
+    bench, so that a circuit that regulates badly still gives a figure to
+    compare. Where the inductor is never at rest late in the record, the
+    window ends with the record and is flagged.
+    """
+    data = load(path, ["vin", "iin", "vo3", "vo5", "io3", "io5", "il", "ready", "vdd"])
+    time = data["time"]
+    rail = float(np.median(data["vdd"]))
+    ready = crossings(time, data["ready"], 0.5 * rail, +1)
+    if ready.size == 0:
+        raise MeasureError("ready never rose")
+    at_rest = 1
+    try:
+        begin, end = efficiency.window_at_rest(time, data["il"], ready[0])
+    except MeasureError:
+        begin, end, at_rest = ready[0] + efficiency.SETTLE, float(time[-1]), 0
+    part = window(data, begin, end)
+    result = efficiency.efficiency_pct(part["time"], part["vin"], part["iin"],
+                                       [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])],
+                                       benches.OUTPUT_CAPACITANCE)
+    return result, end - begin, at_rest
 
 
 def model_arguments(power, idle, pulse, vcomp, vin):
@@ -235,9 +255,11 @@ def main():
     if corner == "tt":
         _, run_folder = simulate("regulation", REGULATION, folder, header, netlist,
                                  {"iload_3v3": "1e-3", "iload_5v0": "1e-3"})
-        transistor, span = transistor_efficiency(os.path.join(run_folder, "regulation.txt"))
+        transistor, span, at_rest = transistor_efficiency(
+            os.path.join(run_folder, "regulation.txt"))
         figures["transistor_efficiency_pct"] = transistor
         figures["transistor_window_us"] = 1e6 * span
+        figures["transistor_window_at_rest"] = at_rest
         figures["efficiency_delta_pts"] = efficiency_delta_pts(
             efficiency["model_efficiency_pct"], transistor)
 

@@ -227,7 +227,10 @@ module hebo_model;
         // Charging the switch node to the output takes its energy from the
         // inductor
         v_out = (output_id == 5) ? v5 : v3;
-        il = $sqrt(il * il - c_sw * v_out * v_out / inductance);
+        if (il * il > c_sw * v_out * v_out / inductance)
+            il = $sqrt(il * il - c_sw * v_out * v_out / inductance);
+        else
+            il = 0.0;
         if (il > i_peak_max) i_peak_max = il;
 
         diode5 = (v5 < v_normal5);

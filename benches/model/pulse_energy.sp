@@ -110,14 +110,14 @@ meas tran p_vh3_rest avg p_vh3 from=0.6u to=0.95u
 * ------------------------------------------------------------------------------
 * The on-resistances are read at 50 mA on the way up and down, the
 * detector delay from the zero of the winding current to the PMOS gate
-* crossing its threshold.
+* crossing its threshold. The turn-off is read on the gate alone, so that a
+* release ended by its timeout still gives a figure.
 meas tran ipk5 max ilm from=0.95u to=2.35u
 meas tran tpk5 when ilm=0.08 rise=1 from=0.95u
 meas tran rmn5 find ron_mn when ilm=0.05 rise=1 from=0.95u
 meas tran rmp5 find ron_mp5 when ilm=0.05 fall=1 from=$&tpk5
 meas tran tzero5 when ilm=0 fall=1 from=$&tpk5
-meas tran tin5 when v(off5v0)=2.5 rise=1 from=$&tpk5
-meas tran toff5 when gp5on=0 fall=1 from=$&tin5
+meas tran toff5 when gp5on=0 fall=1 from=$&tpk5
 meas tran ioff5 find il at=toff5
 meas tran e_ctl5 integ p_ctl from=0.95u to=2.35u
 meas tran e_vh5_5 integ p_vh5 from=0.95u to=2.35u
@@ -134,8 +134,7 @@ meas tran tpk3 when ilm=0.08 rise=1 from=2.35u
 meas tran rmn3 find ron_mn when ilm=0.05 rise=1 from=2.35u
 meas tran rmp3 find ron_mp3 when ilm=0.05 fall=1 from=$&tpk3
 meas tran tzero3 when ilm=0 fall=1 from=$&tpk3
-meas tran tin3 when v(off3v3)=2.5 rise=1 from=$&tpk3
-meas tran toff3 when gp3on=0 fall=1 from=$&tin3
+meas tran toff3 when gp3on=0 fall=1 from=$&tpk3
 meas tran ioff3 find il at=toff3
 meas tran e_ctl3 integ p_ctl from=2.35u to=4u
 meas tran e_vh5_3 integ p_vh5 from=2.35u to=4u
