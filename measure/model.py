@@ -62,10 +62,15 @@ def parse_figures(text, names, source):
 
 
 def efficiency_delta_pts(model_pct, transistor_pct):
-    """Model efficiency less transistor efficiency, in points."""
+    """Model efficiency less transistor efficiency, in points.
+
+    A circuit that drains its output capacitors in the window has a
+    negative efficiency, and the difference is still printed, so that the
+    row fails on the figure.
+    """
     for label, value in (("model", model_pct), ("transistor", transistor_pct)):
-        if not 0.0 < value <= 100.0:
-            raise MeasureError(f"{label} efficiency {value:g} % is not a percentage")
+        if not np.isfinite(value):
+            raise MeasureError(f"{label} efficiency {value:g} % is not a number")
     return model_pct - transistor_pct
 
 

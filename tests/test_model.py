@@ -56,8 +56,12 @@ def test_delta_is_model_less_transistor():
     assert model.efficiency_delta_pts(91.5, 88.0) == pytest.approx(3.5)
 
 
-@pytest.mark.parametrize("model_pct, transistor_pct", [(0.0, 90.0), (90.0, 180.0), (-5.0, 90.0)])
-def test_delta_of_no_percentage_fails(model_pct, transistor_pct):
+def test_delta_of_a_draining_circuit_is_printed():
+    assert model.efficiency_delta_pts(0.0, -424.0) == pytest.approx(424.0)
+
+
+@pytest.mark.parametrize("model_pct, transistor_pct", [(float("nan"), 90.0), (90.0, float("inf"))])
+def test_delta_of_no_number_fails(model_pct, transistor_pct):
     with pytest.raises(MeasureError):
         model.efficiency_delta_pts(model_pct, transistor_pct)
 
