@@ -7,7 +7,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER   ?= tt
 
-CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl \
+CELLS := hebo_power hebo_driver hebo_isense hebo_ctrl hebo_cold \
          hebo_zcd_comp hebo_trim_dac hebo_zcd_latch \
          hebo_vcomp hebo_divider hebo_bias
 

@@ -35,7 +35,7 @@ Xdriver  vin vss pgnd out5v0 out3v3 vmax3 lson rel5v0 rel3v3 off5v0 off3v3
 +        gn gp5v0 gp3v3 set5v0 set3v3 sw hebo_driver
 Xisense  vin vss pgnd sw gn vref isen ibisen ibwell ipk hebo_isense
 Xctrl    vin vss ready pd sag3v3 sag5v0 ipk done3v3 done5v0
-+        lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi hebo_ctrl
++        lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi vss hebo_ctrl
 Xzcd     vin vss out5v0 out3v3 sw ibzcd3 ibzcd5 zen3v3 zen5v0 vss
 +        vin vss vss vss vin vss vss vss
 +        set3v3 set5v0 off3v3 off5v0 done3v3 done5v0 cmp3v3 cmp5v0 hebo_zcd

@@ -23,7 +23,11 @@ Xisense   vin vss pgnd sw gn vref isen ibisen ibwell ipk hebo_isense
 * down the analog blocks and resets the trim logic, so ready cannot fall
 * in the middle of a pulse.
 Xctrl     vin vss ready pd sag3v3 sag5v0 ipk done3v3 done5v0
-+         lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi hebo_ctrl
++         lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi cold hebo_ctrl
+
+* cold is high while out3v3 is below vin + 0.6 V, where a 3.3 V release
+* cannot reach zero current.
+Xcold     vin vss out3v3 pdi cold hebo_cold
 
 * ------------------------------------------------------------------------------
 * Zero-current detector and trim

@@ -21,6 +21,7 @@ C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=zen5v0}
 C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=rel3v3}
 C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=rel5v0}
 C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=pdi}
+C {devices/iopin.sym} -200 640 0 0 {name=p17 lab=cold}
 C {sky130_stdcells/or2_1.sym} 200 0 0 0 {name=Xsag prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=sag3v3}
 C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=sag5v0}
@@ -106,7 +107,7 @@ C {devices/lab_pin.sym} 980 460 0 1 {name=l20_A lab=sset}
 C {devices/lab_pin.sym} 980 500 0 1 {name=l20_B lab=sel}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l20_Y lab=selb}
 C {sky130_stdcells/nor3_1.sym} 1460 480 0 0 {name=Xlast prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1400 440 0 1 {name=l21_A lab=zen5v0}
+C {devices/lab_pin.sym} 1400 440 0 1 {name=l21_A lab=run5}
 C {devices/lab_pin.sym} 1400 480 0 1 {name=l21_B lab=readyb}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l21_C lab=last3n}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=l21_Y lab=last3}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 140 660 0 1 {name=l24_B lab=eb}
 C {devices/lab_pin.sym} 260 640 0 0 {name=l24_X lab=isen}
 C {sky130_stdcells/and2_1.sym} 620 640 0 0 {name=Xzen5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 560 620 0 1 {name=l25_A lab=act}
-C {devices/lab_pin.sym} 560 660 0 1 {name=l25_B lab=sel}
+C {devices/lab_pin.sym} 560 660 0 1 {name=l25_B lab=selz}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l25_X lab=zen5v0}
 C {sky130_stdcells/and2_1.sym} 1040 640 0 0 {name=Xzen3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 980 620 0 1 {name=l26_A lab=act}
@@ -132,12 +133,12 @@ C {devices/lab_pin.sym} 980 660 0 1 {name=l26_B lab=selb}
 C {devices/lab_pin.sym} 1100 640 0 0 {name=l26_X lab=zen3v3}
 C {sky130_stdcells/and3_1.sym} 1460 640 0 0 {name=Xrel5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 1400 600 0 1 {name=l27_A lab=act}
-C {devices/lab_pin.sym} 1400 640 0 1 {name=l27_B lab=sel}
+C {devices/lab_pin.sym} 1400 640 0 1 {name=l27_B lab=sel5}
 C {devices/lab_pin.sym} 1400 680 0 1 {name=l27_C lab=e}
 C {devices/lab_pin.sym} 1520 640 0 0 {name=l27_X lab=rel5v0}
 C {sky130_stdcells/and3_1.sym} 1880 640 0 0 {name=Xrel3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l28_A lab=act}
-C {devices/lab_pin.sym} 1820 640 0 1 {name=l28_B lab=selb}
+C {devices/lab_pin.sym} 1820 640 0 1 {name=l28_B lab=selb3}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l28_C lab=e}
 C {devices/lab_pin.sym} 1940 640 0 0 {name=l28_X lab=rel3v3}
 C {sky130_stdcells/and2_1.sym} 2300 640 0 0 {name=Xpdi prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
@@ -150,7 +151,7 @@ C {devices/lab_pin.sym} 140 820 0 1 {name=l30_B lab=e}
 C {devices/lab_pin.sym} 260 800 0 0 {name=l30_X lab=relph}
 C {sky130_stdcells/and2_1.sym} 620 800 0 0 {name=Xrel5ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 560 780 0 1 {name=l31_A lab=relph}
-C {devices/lab_pin.sym} 560 820 0 1 {name=l31_B lab=sel}
+C {devices/lab_pin.sym} 560 820 0 1 {name=l31_B lab=sel5}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l31_X lab=rel5ph}
 C {sky130_stdcells/and2_1.sym} 1040 800 0 0 {name=Xrel3ph prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 980 780 0 1 {name=l32_A lab=relph}
@@ -284,3 +285,91 @@ C {devices/lab_pin.sym} 2280 1760 0 1 {name=l68_G lab=sagb}
 C {devices/lab_pin.sym} 2320 1790 0 0 {name=l68_S lab=vss}
 C {devices/lab_pin.sym} 2320 1760 0 0 {name=l68_B lab=vss}
 T {clears the filter as soon as the request ends, so no start follows it} 2370 1710 0 0 0.2 0.2 {}
+T {cold start: hand-off of a 3.3 V release to out5v0 and the wait for the residual current} 0 1860 0 0 0.3 0.3 {}
+C {sky130_stdcells/and2_1.sym} 200 1960 0 0 {name=Xrun5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 1940 0 1 {name=l69_A lab=act}
+C {devices/lab_pin.sym} 140 1980 0 1 {name=l69_B lab=sel}
+C {devices/lab_pin.sym} 260 1960 0 0 {name=l69_X lab=run5}
+T {the alternation follows the chosen output, not the 5.0 V detector enable} 270 1910 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 620 1960 0 0 {name=Xselz prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 1940 0 1 {name=l70_A lab=sel}
+C {devices/lab_pin.sym} 560 1980 0 1 {name=l70_B lab=cold}
+C {devices/lab_pin.sym} 680 1960 0 0 {name=l70_X lab=selz}
+T {5.0 V detector on in every cold pulse} 690 1910 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 1040 1960 0 0 {name=Xsel5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 980 1940 0 1 {name=l71_A lab=sel}
+C {devices/lab_pin.sym} 980 1980 0 1 {name=l71_B lab=hand}
+C {devices/lab_pin.sym} 1100 1960 0 0 {name=l71_X lab=sel5}
+C {sky130_stdcells/nor2_1.sym} 1460 1960 0 0 {name=Xselb3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1400 1940 0 1 {name=l72_A lab=sel}
+C {devices/lab_pin.sym} 1400 1980 0 1 {name=l72_B lab=hand}
+C {devices/lab_pin.sym} 1520 1960 0 0 {name=l72_Y lab=selb3}
+C {sky130_stdcells/nand3_1.sym} 1880 1960 0 0 {name=Xhob prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1820 1920 0 1 {name=l73_A lab=rel3ph}
+C {devices/lab_pin.sym} 1820 1960 0 1 {name=l73_B lab=cold}
+C {devices/lab_pin.sym} 1820 2000 0 1 {name=l73_C lab=sag5v0}
+C {devices/lab_pin.sym} 1940 1960 0 0 {name=l73_Y lab=hob}
+T {no hand-off once out5v0 is up, so a slow out3v3 cannot overcharge it} 1950 1910 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2300 1960 0 0 {name=Xhod prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 1960 0 1 {name=l74_A lab=hob}
+C {devices/lab_pin.sym} 2340 1960 0 0 {name=l74_Y lab=hod}
+C {sky130_fd_pr/res_high_po.sym} 200 2120 0 0 {name=Rho spiceprefix=X model=res_high_po W=0.35 L=75 mult=1}
+C {devices/lab_pin.sym} 200 2150 0 0 {name=l75_M lab=hod}
+C {devices/lab_pin.sym} 200 2090 0 0 {name=l75_P lab=hoc}
+C {devices/lab_pin.sym} 180 2120 0 1 {name=l75_B lab=vss}
+T {hand-off 100 ns into a cold 3.3 V release} 270 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2120 0 0 {name=Cho spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
+C {devices/lab_pin.sym} 620 2090 0 0 {name=l76_c0 lab=hoc}
+C {devices/lab_pin.sym} 620 2150 0 0 {name=l76_c1 lab=vss}
+T {2 pF} 690 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=MNho spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1060 2090 0 0 {name=l77_D lab=hoc}
+C {devices/lab_pin.sym} 1020 2120 0 1 {name=l77_G lab=hob}
+C {devices/lab_pin.sym} 1060 2150 0 0 {name=l77_S lab=vss}
+C {devices/lab_pin.sym} 1060 2120 0 0 {name=l77_B lab=vss}
+T {clears the timer as soon as the release ends} 1110 2070 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1460 2120 0 0 {name=Xhoq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1420 2120 0 1 {name=l78_A lab=hoc}
+C {devices/lab_pin.sym} 1500 2120 0 0 {name=l78_Y lab=hoq}
+C {sky130_stdcells/inv_1.sym} 1880 2120 0 0 {name=Xhand prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 1840 2120 0 1 {name=l79_A lab=hoq}
+C {devices/lab_pin.sym} 1920 2120 0 0 {name=l79_Y lab=hand}
+C {sky130_stdcells/nand2_1.sym} 200 2280 0 0 {name=Xwaitb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 140 2260 0 1 {name=l80_A lab=actb}
+C {devices/lab_pin.sym} 140 2300 0 1 {name=l80_B lab=cold}
+C {devices/lab_pin.sym} 260 2280 0 0 {name=l80_Y lab=waitb}
+C {sky130_stdcells/inv_1.sym} 620 2280 0 0 {name=Xwaitd prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 580 2280 0 1 {name=l81_A lab=waitb}
+C {devices/lab_pin.sym} 660 2280 0 0 {name=l81_Y lab=waitd}
+C {sky130_fd_pr/res_high_po.sym} 1040 2280 0 0 {name=Rwait spiceprefix=X model=res_high_po W=0.35 L=1300 mult=1}
+C {devices/lab_pin.sym} 1040 2310 0 0 {name=l82_M lab=waitd}
+C {devices/lab_pin.sym} 1040 2250 0 0 {name=l82_P lab=waitc}
+C {devices/lab_pin.sym} 1020 2280 0 1 {name=l82_B lab=vss}
+T {3.2 us at tt and 2.6 us at ff, past the residual current through MP5's junction (2.1 us at ff)} 1110 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2280 0 0 {name=Cwait spiceprefix=X model=cap_mim_m3_1 W=45 L=45 MF=1}
+C {devices/lab_pin.sym} 1460 2250 0 0 {name=l83_c0 lab=waitc}
+C {devices/lab_pin.sym} 1460 2310 0 0 {name=l83_c1 lab=vss}
+T {4 pF} 1530 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2280 0 0 {name=MNwait spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1900 2250 0 0 {name=l84_D lab=waitc}
+C {devices/lab_pin.sym} 1860 2280 0 1 {name=l84_G lab=waitb}
+C {devices/lab_pin.sym} 1900 2310 0 0 {name=l84_S lab=vss}
+C {devices/lab_pin.sym} 1900 2280 0 0 {name=l84_B lab=vss}
+T {clears the wait as soon as a pulse starts} 1950 2230 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2300 2280 0 0 {name=Xwaitq prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 2260 2280 0 1 {name=l85_A lab=waitc}
+C {devices/lab_pin.sym} 2340 2280 0 0 {name=l85_Y lab=waitq}
+C {sky130_stdcells/inv_1.sym} 200 2440 0 0 {name=Xwaitend prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 160 2440 0 1 {name=l86_A lab=waitq}
+C {devices/lab_pin.sym} 240 2440 0 0 {name=l86_Y lab=waitend}
+T {second inverter, so the hold ends on a sharp edge} 270 2390 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 620 2440 0 0 {name=Xhold prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 2420 0 1 {name=l87_A lab=waitb}
+C {devices/lab_pin.sym} 560 2460 0 1 {name=l87_B lab=waitend}
+C {devices/lab_pin.sym} 680 2440 0 0 {name=l87_Y lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2440 0 0 {name=MNhold spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
+C {devices/lab_pin.sym} 1060 2410 0 0 {name=l88_D lab=sagf}
+C {devices/lab_pin.sym} 1020 2440 0 1 {name=l88_G lab=hold}
+C {devices/lab_pin.sym} 1060 2470 0 0 {name=l88_S lab=vss}
+C {devices/lab_pin.sym} 1060 2440 0 0 {name=l88_B lab=vss}
+T {holds the start request low while the wait runs, far stronger than Rsagf} 1110 2390 0 0 0.2 0.2 {}

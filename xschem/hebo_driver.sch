@@ -451,18 +451,19 @@ C {devices/lab_pin.sym} 1480 2080 0 0 {name=l81_B lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 2080 0 0 {name=MPgnba spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
 C {devices/lab_pin.sym} 1900 2110 0 0 {name=l82_D lab=gnb}
 C {devices/lab_pin.sym} 1860 2080 0 1 {name=l82_G lab=lsh}
-C {devices/lab_pin.sym} 1900 2050 0 0 {name=l82_S lab=out5v0}
-C {devices/lab_pin.sym} 1900 2080 0 0 {name=l82_B lab=out5v0}
+C {devices/lab_pin.sym} 1900 2050 0 0 {name=l82_S lab=vgd}
+C {devices/lab_pin.sym} 1900 2080 0 0 {name=l82_B lab=vgd}
+T {from vgd, so MN turns off with out5v0 at vin - 0.6 V} 1950 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 2080 0 0 {name=MPgnbb spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
 C {devices/lab_pin.sym} 2320 2110 0 0 {name=l83_D lab=gnb}
 C {devices/lab_pin.sym} 2280 2080 0 1 {name=l83_G lab=pon5b}
-C {devices/lab_pin.sym} 2320 2050 0 0 {name=l83_S lab=out5v0}
-C {devices/lab_pin.sym} 2320 2080 0 0 {name=l83_B lab=out5v0}
+C {devices/lab_pin.sym} 2320 2050 0 0 {name=l83_S lab=vgd}
+C {devices/lab_pin.sym} 2320 2080 0 0 {name=l83_B lab=vgd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2240 0 0 {name=MPgnbc spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1}
 C {devices/lab_pin.sym} 220 2270 0 0 {name=l84_D lab=gnb}
 C {devices/lab_pin.sym} 180 2240 0 1 {name=l84_G lab=pon3b}
-C {devices/lab_pin.sym} 220 2210 0 0 {name=l84_S lab=out5v0}
-C {devices/lab_pin.sym} 220 2240 0 0 {name=l84_B lab=out5v0}
+C {devices/lab_pin.sym} 220 2210 0 0 {name=l84_S lab=vgd}
+C {devices/lab_pin.sym} 220 2240 0 0 {name=l84_B lab=vgd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 2240 0 0 {name=MNgn1 spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 640 2210 0 0 {name=l85_D lab=gn1}
 C {devices/lab_pin.sym} 600 2240 0 1 {name=l85_G lab=gnb}
