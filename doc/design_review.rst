@@ -73,8 +73,10 @@ The table below lists the findings of the first review.
      - serious
      - Shortened 3.3 V releases handed to the 5.0 V output until out3v3 is
        above vin + 0.6 V, and a model test bounding the release current.
-     - Open: the model is not built (model and coldstart_model in
-       signoff/pending).
+     - Bench coldstart_pulses (by hand on commit 89879ef, tt, ss and ff):
+       every cold 3.3 V release hands over to out5v0 80 to 119 ns after it
+       starts. The model test is open, as the model is not built (model
+       and coldstart_model in signoff/pending).
    * - 6
      - The vmax3 pair conducts only |Vtp| past the crossing, while MP3's
        drain junction opens first and injects into the substrate.
@@ -315,15 +317,19 @@ They are worked through on transistors where the part exists.
        drive, the peak current is never reached, and without a charge
        timeout no release follows.
      - serious
-     - hebo_driver feeds MN's gate chain from a rail that follows vin
-       while out5v0 is low, and hebo_ctrl ends a charge after about 1 us
-       when the peak is not seen. Start-up pulses to out5v0 alone while
-       out3v3 is below vin are not built.
-     - Bench coldstart_pulses (hand-run at tt before the sequencer latches
-       were made static, out5v0 at 1.2 V, out3v3 at
-       1.0 V). MN's gate now reaches 1.8 V, the first charge ends on the
-       peak detector at 100.6 mA and out5v0 rises, but later peaks grow to
-       137 mA. Open, listed as cold_start_path in signoff/pending.
+     - hebo_driver feeds MN's whole gate chain, gnb included, from a rail
+       that follows vin while out5v0 is low, and hebo_ctrl ends a charge
+       after about 1 us when the peak is not seen. hebo_cold flags out3v3
+       below vin + 0.6 V. While it does and out5v0 still asks for charge,
+       hebo_ctrl hands each 3.3 V release to out5v0 after 100 ns, and every
+       cold pulse holds the next charge about 3 us, until the current left
+       in the inductor has decayed through MP5's junction.
+     - Bench coldstart_pulses (by hand on commit 89879ef, out5v0 at
+       vin - 0.6 V, out3v3 at 1.0 V). MN's gate reaches vin, the highest
+       current is 99.3, 85.6 and 113.7 mA at tt, ss and ff, every charge
+       starts below 0.8 mA and out5v0 rises. At ss the high-side gates
+       drift on between cold pulses, listed as cold_gate_hold in
+       signoff/pending.
    * - 29
      - A signed sum of supply currents in power-down lets high-side leakage
        that leaves the held outputs and returns into vin cancel against the

@@ -90,6 +90,35 @@ sequence, peaks within 0.10 mA and turn-off currents within 0.15 mA
 an earlier circuit with the schematic core. The open items, with their
 reasons, are in `signoff/pending`, which CI prints.
 
+The cold-start bench (coldstart_pulses) is run by hand, not in CI. It
+starts from out5v0 at vin - 0.6 V and out3v3 at 1.0 V with 1 mA loads and
+the trim stand-in, and runs 17 us of pulses after ready. The table gives
+its figures on commit 89879ef (`signoff sim signoff/hebo.toml
+coldstart_pulses --corner C`, drawn core extracted).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pulses after ready | 5 | 5, the last cut by the end of the run | 6 |
+| 3.3 V releases handed to out5v0 | 3 of 3 | 2 of 2 | 3 of 3 |
+| Hand-off after the 3.3 V release starts | 98 ns | 119 ns | 80 ns |
+| Highest inductor current | 99.3 mA | 85.6 mA | 113.7 mA |
+| Highest current at a charge start | 0.08 mA | 0.03 mA | 0.78 mA |
+| Release end to next charge | 3.2 us | 3.5 us | 2.6 us |
+| out5v0 rise / out3v3 rise over the run | 78 / 24 mV | 115 / 35 mV | 102 / 28 mV |
+| CPU time | 370 s | 327 s | 354 s |
+
+At ss the releases did not alternate once (two 5.0 V releases in a row),
+and the high-side gates drift on between cold pulses while out5v0 is near
+1 V (cold_gate_hold in `signoff/pending`). On the same commit, hand runs of
+the regulation bench with 1 mA on both outputs gave the output error,
+efficiency, turn-off currents and peaks of the table above at ss and ff,
+and at tt all but the efficiency, 92.0 % against 93.5 %. A run of commit 7bf4bc4 on the same machine gave 93.5 %, with
+input and load energy in the window within 0.02 % of the new run and every
+charge within 2 ns of it. The difference comes from out5v0 sampled at the
+window's first point, 0.5 mV lower in the ring that follows the ready edge.
+The quiescent current is 7.00 uA at tt and the power-down current 0.91 uA
+at ff on that commit.
+
 ## 2. Design
 
 The table below lists the blocks. Leaf cells are xschem schematics in
@@ -99,9 +128,10 @@ levels above the leaves are hand-written SPICE in netlist/.
 | Block | Function |
 |---|---|
 | hebo_power | MN (nfet_g5v0d10v5, 0.74 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.6 ohm), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
-| hebo_driver | level shifters, sw-high dead-time detector, release NANDs and tapered gate drivers |
+| hebo_driver | level shifters, sw-high dead-time detector, release NANDs and tapered gate drivers, MN's gate chain from vgd (vin while out5v0 is low) |
 | hebo_isense | 1:960 sense FET into res_high_po, comparator against a vref divider, 30 ns blanking |
-| hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, 100 ns off-time, internal power-down |
+| hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, 100 ns off-time, internal power-down, cold-start hand-off and wait |
+| hebo_cold | static detector of out3v3 below vin + 0.6 V, VIN-level output, off in power-down |
 | hebo_zcd_comp | common-gate detector comparator in g5v0d10v5 devices with cal switches and hysteresis steered between its branches |
 | hebo_trim_dac | 4-bit current-steering offset DAC with the half-step unit for cal |
 | hebo_zcd_latch | level-armed release latch |
@@ -137,6 +167,20 @@ The sequencer filters its start request for 50 ns and clears the filter as
 soon as the request ends, so that no single solver step can carry a request
 into the start latch. A pulse starts only once every end signal of the one
 before is gone and its charge-over latch is clear (doc/failures).
+
+After a long sleep under load out5v0 sits a junction drop below vin and
+out3v3 lower still. A release into an output below vin never reaches zero
+current, so the macro has its own cold-start path. hebo_cold raises cold
+while out3v3 is below vin + 0.6 V (0.56 to 0.68 V over corners and supply).
+While cold is high and out5v0 still asks for charge, hebo_ctrl ends each
+3.3 V release after about 100 ns and hands the current to out5v0 through
+MP5, where the 5.0 V detector or its 300 ns timeout ends it. Until out5v0
+passes about 3 V those pulses run in diode mode, through MP5's drain
+junction and the little drive its gate gets. The current left after such a
+release decays through that junction for 1 to 2 us, so while cold is high
+each pulse is followed by a wait of about 3 us before the next charge may
+start. MN's whole gate chain runs from vgd, which follows vin while out5v0
+is low. In regulation cold stays low, and no pulse changes.
 
 The whole-circuit testbenches share a board model (benches/include/) with
 the package, the passives and 1 pF on each logic and reference pad. A
