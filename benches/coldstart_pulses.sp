@@ -29,10 +29,10 @@ Vio5       o5       l5       0
 Rload5     l5       0        5k
 
 * Outputs as left by a long sleep under load, held until pd falls: out5v0 a
-* junction drop below vin through MP5's drain, out3v3 lower
+* junction drop below vin through MP5's drain, out3v3 discharged
 Spre3      o3       pre3     prectl   0        precharge
 Spre5      o5       pre5     prectl   0        precharge
-Vpre3      pre3     0        1.0
+Vpre3      pre3     0        0
 Vpre5      pre5     0        {vdd - 0.6}
 Vprectl    prectl   0        pwl(0 1.8 2u 1.8 2.01u 0)
 .model precharge sw vt=0.9 vh=0.1 ron=0.05 roff=1e12

@@ -62,7 +62,8 @@ module hebo_model;
     real t_off            = 100e-9;    // off-time after a release
     real t_timeout5       = 300e-9;
     real t_timeout3       = 700e-9;
-    real t_handoff        = 40e-9;     // 3.3 V release while out3v3 is low
+    real t_handoff        = 30e-9;     // 3.3 V release while out3v3 is low
+    real t_cold_wait      = 3.2e-6;    // after each pulse while out3v3 is low
     real i_idle_vin       = 5e-6;
     real i_idle_out3      = 1e-6;      // divider
     real i_idle_out5      = 1e-6;
@@ -217,9 +218,10 @@ module hebo_model;
 
     task automatic pulse(input integer output_id);
         real il, t_charge, t_release, t_hand, duration, peak, v_out, e_drive;
-        bit diode5, timed_out, handed;
+        bit diode5, timed_out, handed, cold;
 
         il = 0.0;
+        cold = (v3 < vin + v_handoff3);
         peak = (output_id == 5) ? ipk5 : ipk3;
         charge_inductor(il, peak, t_charge);
         duration = t_charge;
@@ -277,9 +279,10 @@ module hebo_model;
         end
         v5 = v5 - e_drive / (v5 * c_out);
 
-        // Loads over the pulse, then the off-time
+        // Loads over the pulse, then the off-time, or the cold wait that lets
+        // a junction tail end before the next charge
         discharge(duration, 0);
-        discharge(t_off, 0);
+        discharge(cold ? t_cold_wait : t_off, 0);
         last_output = output_id;
     endtask
 
@@ -374,6 +377,7 @@ module hebo_model;
         void'($value$plusargs("t_compare=%f", t_compare));
         void'($value$plusargs("t_off=%f", t_off));
         void'($value$plusargs("t_handoff=%f", t_handoff));
+        void'($value$plusargs("t_cold_wait=%f", t_cold_wait));
         void'($value$plusargs("i_idle_vin=%f", i_idle_vin));
         void'($value$plusargs("i_idle_out3=%f", i_idle_out3));
         void'($value$plusargs("i_idle_out5=%f", i_idle_out5));

@@ -23,8 +23,8 @@ C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=rel5v0}
 C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=pdi}
 C {devices/iopin.sym} -200 640 0 0 {name=p17 lab=cold}
 C {sky130_stdcells/or2_1.sym} 200 0 0 0 {name=Xsag prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=sag3v3}
-C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=sag5v0}
+C {devices/lab_pin.sym} 140 -20 0 1 {name=l0_A lab=req3v3}
+C {devices/lab_pin.sym} 140 20 0 1 {name=l0_B lab=req5v0}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l0_X lab=sagany}
 C {sky130_stdcells/nor4_1.sym} 620 0 0 0 {name=Xquiet prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 T {no start until every end signal is gone and the charge-over latch e is clear, so a start cannot race the clear of e} 480 -120 0 0 0.2 0.2 {}
@@ -80,11 +80,11 @@ C {sky130_stdcells/inv_1.sym} 620 320 0 0 {name=Xlastb prefix=sky130_fd_sc_hd__ 
 C {devices/lab_pin.sym} 580 320 0 1 {name=l13_A lab=last3}
 C {devices/lab_pin.sym} 660 320 0 0 {name=l13_Y lab=last3b}
 C {sky130_stdcells/nand2_1.sym} 1040 320 0 0 {name=Xc1 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 980 300 0 1 {name=l14_A lab=sag3v3}
+C {devices/lab_pin.sym} 980 300 0 1 {name=l14_A lab=req3v3}
 C {devices/lab_pin.sym} 980 340 0 1 {name=l14_B lab=last3b}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l14_Y lab=c1}
 C {sky130_stdcells/and2_1.sym} 1460 320 0 0 {name=Xchoice prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
-C {devices/lab_pin.sym} 1400 300 0 1 {name=l15_A lab=sag5v0}
+C {devices/lab_pin.sym} 1400 300 0 1 {name=l15_A lab=req5v0}
 C {devices/lab_pin.sym} 1400 340 0 1 {name=l15_B lab=c1}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l15_X lab=choice}
 C {sky130_stdcells/inv_1.sym} 1880 320 0 0 {name=Xchoiceb prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
@@ -307,17 +307,17 @@ C {devices/lab_pin.sym} 1520 1960 0 0 {name=l72_Y lab=selb3}
 C {sky130_stdcells/nand3_1.sym} 1880 1960 0 0 {name=Xhob prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 1820 1920 0 1 {name=l73_A lab=rel3ph}
 C {devices/lab_pin.sym} 1820 1960 0 1 {name=l73_B lab=cold}
-C {devices/lab_pin.sym} 1820 2000 0 1 {name=l73_C lab=sag5v0}
+C {devices/lab_pin.sym} 1820 2000 0 1 {name=l73_C lab=vin}
 C {devices/lab_pin.sym} 1940 1960 0 0 {name=l73_Y lab=hob}
-T {no hand-off once out5v0 is up, so a slow out3v3 cannot overcharge it} 1950 1910 0 0 0.2 0.2 {}
+T {every cold 3.3 V release is handed off, as the requests are steered while cold} 1950 1910 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2300 1960 0 0 {name=Xhod prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
 C {devices/lab_pin.sym} 2260 1960 0 1 {name=l74_A lab=hob}
 C {devices/lab_pin.sym} 2340 1960 0 0 {name=l74_Y lab=hod}
-C {sky130_fd_pr/res_high_po.sym} 200 2120 0 0 {name=Rho spiceprefix=X model=res_high_po W=0.35 L=75 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 2120 0 0 {name=Rho spiceprefix=X model=res_high_po W=0.35 L=22 mult=1}
 C {devices/lab_pin.sym} 200 2150 0 0 {name=l75_M lab=hod}
 C {devices/lab_pin.sym} 200 2090 0 0 {name=l75_P lab=hoc}
 C {devices/lab_pin.sym} 180 2120 0 1 {name=l75_B lab=vss}
-T {hand-off 100 ns into a cold 3.3 V release} 270 2070 0 0 0.2 0.2 {}
+T {hand-off about 30 ns into a cold 3.3 V release, so that the current rises by at most about 12 mA into a discharged out3v3} 270 2070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2120 0 0 {name=Cho spiceprefix=X model=cap_mim_m3_1 W=32 L=32 MF=1}
 C {devices/lab_pin.sym} 620 2090 0 0 {name=l76_c0 lab=hoc}
 C {devices/lab_pin.sym} 620 2150 0 0 {name=l76_c1 lab=vss}
@@ -373,3 +373,13 @@ C {devices/lab_pin.sym} 1020 2440 0 1 {name=l88_G lab=hold}
 C {devices/lab_pin.sym} 1060 2470 0 0 {name=l88_S lab=vss}
 C {devices/lab_pin.sym} 1060 2440 0 0 {name=l88_B lab=vss}
 T {holds the start request low while the wait runs, far stronger than Rsagf} 1110 2390 0 0 0.2 0.2 {}
+C {sky130_stdcells/mux2_1.sym} 200 -420 0 0 {name=Xreq3 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+T {while cold, out5v0's request starts a 3.3 V pulse that is handed on, and out3v3's own waits, so every cold pulse charges out3v3 and none overcharges out5v0} 0 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 -440 0 1 {name=l90_A0 lab=sag3v3}
+C {devices/lab_pin.sym} 160 -400 0 1 {name=l90_A1 lab=sag5v0}
+C {devices/lab_pin.sym} 160 -360 0 1 {name=l90_S lab=cold}
+C {devices/lab_pin.sym} 240 -420 0 0 {name=l90_X lab=req3v3}
+C {sky130_stdcells/and2b_1.sym} 620 -420 0 0 {name=Xreq5 prefix=sky130_fd_sc_hd__ VGND=vss VNB=vss VPB=vin VPWR=vin}
+C {devices/lab_pin.sym} 560 -440 0 1 {name=l91_A_N lab=cold}
+C {devices/lab_pin.sym} 560 -400 0 1 {name=l91_B lab=sag5v0}
+C {devices/lab_pin.sym} 680 -420 0 0 {name=l91_X lab=req5v0}
