@@ -76,10 +76,15 @@ The table below lists the findings of the first review.
      - serious
      - Shortened 3.3 V releases handed to the 5.0 V output until out3v3 is
        above vin + 0.6 V, and a model test bounding the release current.
-     - Bench coldstart_pulses (by hand on commit 89879ef, tt, ss and ff):
-       every cold 3.3 V release hands over to out5v0 80 to 119 ns after it
-       starts. The model test is open, as the model is not built (model
-       and coldstart_model in signoff/pending).
+     - Model test tests/test_model.py (no cold-start current above 1.2
+       times the peak, out5v0 below 5.5 V) and the cold-start figures of
+       the model bench. The model showed that the rule as planned
+       overcharges out5v0 and then stalls out3v3
+       (doc/failures/model_coldstart_handoff.rst). As built, out5v0's
+       request starts the hand-off pulses while out3v3 is low, each
+       handed on after about 30 ns, and the model's current stays below
+       112 mA. The start is still slow, and the stretch row coldstart_model
+       has no figure (datasheet, section 11).
    * - 6
      - The vmax3 pair conducts only |Vtp| past the crossing, while MP3's
        drain junction opens first and injects into the substrate.
@@ -310,12 +315,12 @@ They are worked through on transistors where the part exists.
      - pd blocks new pulses, the pulse in progress finishes, and only then
        are the analog blocks and the trim logic powered down (pdi = pd and
        idle in hebo_ctrl). The sequencer stays idle until ready.
-     - Bench pd_pulse (hand-run at tt before the sequencer latches were made
-       static, trim stand-in with ready 5 us after
-       pd falls). With pd raised 108 ns into a charge the peak after pd was
-       101.9 mA and the gates were held at their rails, but the release was
-       cut at its start and the pulses after the next wake-up reached
-       163 mA. Open, listed as pd_midpulse in signoff/pending.
+     - Bench pd_pulse by hand at tt on commit 553501c (drawn core
+       extracted, trim RTL, the regulation bench's solver settings, current
+       read in the winding). With pd raised 102 ns into a charge the pulse
+       ran to its detector's end (-7.5 mA) 502 ns after pd, its peak was
+       101.5 mA, the gates were held at their rails, and after the next
+       wake-up the peaks were at most 101.7 mA. PD_RELEASE_TEXT
    * - 28
      - After a long sleep with load, out5v0 decays to about vin - 0.6 V. The
        MN driver, supplied from out5v0, then gives MN about 1.2 V of gate
@@ -326,15 +331,20 @@ They are worked through on transistors where the part exists.
        that follows vin while out5v0 is low, and hebo_ctrl ends a charge
        after about 1 us when the peak is not seen. hebo_cold flags out3v3
        below vin + 0.6 V. While it does and out5v0 still asks for charge,
-       hebo_ctrl hands each 3.3 V release to out5v0 after 100 ns, and every
+       out5v0's request starts a 3.3 V pulse (out3v3's starts none),
+       hebo_ctrl hands each such release to out5v0 after about 30 ns, and every
        cold pulse holds the next charge about 3 us, until the current left
        in the inductor has decayed through MP5's junction.
-     - Bench coldstart_pulses (by hand on commit 89879ef, out5v0 at
-       vin - 0.6 V, out3v3 at 1.0 V). MN's gate reaches vin, the highest
-       current is 99.3, 85.6 and 113.7 mA at tt, ss and ff, every charge
-       starts below 0.8 mA and out5v0 rises. At ss the high-side gates
-       drift on between cold pulses, listed as cold_gate_hold in
-       signoff/pending.
+     - Bench coldstart_pulses by hand on commit 553501c (out5v0 at
+       vin - 0.6 V, out3v3 at 0 V, 1 mA loads). MN's gate reaches vin and
+       every cold 3.3 V release is handed to out5v0. The highest current
+       is 103.7 mA at tt and 95.3 mA at ss, but 140.0 mA at ff, because
+       with out5v0 low MP3's gate is not held off: before the first charge
+       the inductor already carries 17 mA at ss and 123 mA at ff from vin
+       into the discharged out3v3 (doc/failures/driver_cold_gate_drift.rst).
+       Open, listed in signoff/pending. On commit 89879ef, from out3v3 at
+       1.0 V and with a 100 ns hand-off, the highest currents were 99.3,
+       85.6 and 113.7 mA.
    * - 29
      - A signed sum of supply currents in power-down lets high-side leakage
        that leaves the held outputs and returns into vin cancel against the

@@ -39,7 +39,7 @@ VCOMP_FIGURES = ["vfall", "vrise", "delay_us"]
 # Model runs: the window of the efficiency run, the longest cold start and
 # the hold of each load step
 EFFICIENCY_WINDOW = 1e-3
-COLDSTART_WINDOW = 3e-3
+COLDSTART_WINDOW = 10e-3
 LOAD_STEP_HOLD = 1e-3
 
 

@@ -17,3 +17,10 @@ Not fixed. The current stays below the charge peak (85.6 mA at ss), flows
 into the outputs and is over before the cold wait ends, so every charge in
 the bench still started below 0.1 mA. Holding the gates off needs a
 pull-up that works from about 1 V on out5v0.
+
+From a discharged out3v3 (cold-start bench by hand on commit 553501c) the
+same lack of hold lets MP3 conduct before the first charge, from vin
+through the inductor into out3v3. The inductor carried 81.5 mA at tt,
+17.4 mA at ss and 122.9 mA at ff when the first charge began, and that
+charge peaked at 140.0 mA at ff, against 120 mA. Later pulses started
+below 17 mA and peaked at 111 mA at most. This stays open.
