@@ -54,7 +54,7 @@ Bpd        pdraw    0        V = (time < 2u || (v(fire) > 0.5 && v(thold) < 1)) 
 Rpdraw     pdraw    pd_s     1k
 Cpdraw     pd_s     0        2p
 
-.save v(pd_s) v(ready) v(o3) v(o5) i(v.xboard.vinductor) v(vddref)
+.save v(pd_s) v(ready) v(o3) v(o5) i(l.xboard.xinductor.lmain) v(vddref)
 + v(xboard.xdut.lson) v(xboard.xdut.pdi) v(xboard.xdut.gn) v(xboard.xdut.gp5v0)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.out5v0) v(xboard.out3v3)
 + v(xboard.xdut.done5v0) v(xboard.xdut.done3v3) v(xboard.xdut.rel5v0)
@@ -68,7 +68,9 @@ Cpdraw     pd_s     0        2p
 .control
 set num_threads=1
 run
-let il = i(v.xboard.vinductor)
+* The current is read in the winding itself, because its capacitance adds a
+* spike to the terminal current at every sw edge
+let il = i(l.xboard.xinductor.lmain)
 let vh = v(xboard.out5v0)
 let v3 = v(xboard.out3v3)
 let gp5below = v(xboard.out5v0) - v(xboard.xdut.gp5v0)
@@ -116,7 +118,9 @@ let v32 = v3[last]
 let pd_into_lson_ns = 1e9*(tpdr - tlson)
 let il_at_turnoff_ma = 1000*ilpk
 let il_peak_after_pd_ma = 1000*ilmax_pd
-let pulse_done_after_pd = (tpdi lt tpdf) * (abs(ilend) lt 5e-3)
+* The pulse has ended when the analog blocks power down, with the release
+* ended within the turn-off limit of +-20 mA
+let pulse_done_after_pd = (tpdi lt tpdf) * (abs(ilend) lt 20e-3)
 let release_end_zcd = donemax gt 0.9
 let pulse_end_after_pd_ns = 1e9*(tpdi - tpdr)
 let gn_after_pd_v = gnmax
