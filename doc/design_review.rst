@@ -315,12 +315,15 @@ They are worked through on transistors where the part exists.
      - pd blocks new pulses, the pulse in progress finishes, and only then
        are the analog blocks and the trim logic powered down (pdi = pd and
        idle in hebo_ctrl). The sequencer stays idle until ready.
-     - Bench pd_pulse by hand at tt on commit 553501c (drawn core
+     - Bench pd_pulse by hand at tt on commit fa51465 (drawn core
        extracted, trim RTL, the regulation bench's solver settings, current
        read in the winding). With pd raised 102 ns into a charge the pulse
        ran to its detector's end (-7.5 mA) 502 ns after pd, its peak was
        101.5 mA, the gates were held at their rails, and after the next
-       wake-up the peaks were at most 101.7 mA. PD_RELEASE_TEXT
+       wake-up the peaks were at most 101.7 mA. With pd raised 27 ns into
+       the release, the release ran to its detector's end (-7.5 mA) 297 ns
+       after pd, and after the next wake-up the peaks were at most
+       101.5 mA. Only tt was run.
    * - 28
      - After a long sleep with load, out5v0 decays to about vin - 0.6 V. The
        MN driver, supplied from out5v0, then gives MN about 1.2 V of gate

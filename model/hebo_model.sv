@@ -384,18 +384,22 @@ module hebo_model;
         void'($value$plusargs("t_ready=%f", t_ready));
     endtask
 
-    task automatic start_regulated();
+    task automatic start(input real v3_start, input real v5_start, input real sagged);
         now = 0.0;
-        v3 = v_fall / ratio3 + 1e-3;
-        v5 = v_fall / ratio5 + 1e-3;
-        sag3 = 0.0;
-        sag5 = 0.0;
+        v3 = v3_start;
+        v5 = v5_start;
+        sag3 = sagged;
+        sag5 = sagged;
         sag3_since = 0.0;
         sag5_since = 0.0;
         last_output = 3;
         i_peak_max = 0.0;
         handoffs = 0;
         diode_pulses = 0;
+    endtask
+
+    task automatic start_regulated();
+        start(v_fall / ratio3 + 1e-3, v_fall / ratio5 + 1e-3, 0.0);
     endtask
 
     // Both outputs at 1 mA: efficiency over a window of whole bursts after
@@ -419,17 +423,7 @@ module hebo_model;
     // From discharged outputs: out5v0 sits a junction below vin through the
     // inductor, out3v3 at zero. pd falls at 0 and the trim search runs first.
     task automatic cold_start();
-        now = 0.0;
-        v3 = 0.0;
-        v5 = 0.0;
-        sag3 = 1.0;
-        sag5 = 1.0;
-        sag3_since = 0.0;
-        sag5_since = 0.0;
-        last_output = 3;
-        i_peak_max = 0.0;
-        handoffs = 0;
-        diode_pulses = 0;
+        start(0.0, 0.0, 1.0);
         open_books();
         discharge(step_idle, 0);
         settled = 0;

@@ -41,7 +41,7 @@ Xdriver  vinc vss pgnd vh5 vh3 vmax3 lson rel5v0 rel3v3 off5v0 off3v3
 +        gn gp5v0 gp3v3 set5v0 set3v3 sw hebo_driver
 Xisense  vinc vss pgnd sw gn vref isen ibisen ibwell ipk hebo_isense
 Xctrl    vinc vss ready pd sag3v3 sag5v0 ipk done3v3 done5v0
-+        lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi hebo_ctrl
++        lson isen zen3v3 zen5v0 rel3v3 rel5v0 pdi vss hebo_ctrl
 Xzcd     vinc vss vh5 vh3 sw ibzcd3 ibzcd5 zen3v3 zen5v0 vss
 +        vinc vss vss vss vinc vss vss vss
 +        set3v3 set5v0 off3v3 off5v0 done3v3 done5v0 cmp3v3 cmp5v0 hebo_zcd
@@ -58,7 +58,8 @@ Cwset5     set5v0   vss      50f
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* ready is tied high and the bias currents come from the bench. After 1 us
+* ready is tied high, cold low (outputs in regulation), and the bias
+* currents come from the bench. After 1 us
 * at rest, sag5v0 and then sag3v3 are raised for 100 ns, shorter than one
 * pulse.
 Vready     ready    0        {vdd}

@@ -217,6 +217,20 @@ each pulse is followed by a wait of about 3 us before the next charge may
 start. MN's whole gate chain runs from vgd, which follows vin while out5v0
 is low. In regulation cold stays low, and no pulse changes.
 
+model/hebo_model.sv is a real-number SystemVerilog model of the converter
+(Icarus). It integrates each pulse's charge and release with the switch,
+winding and core losses, ends releases at the detector's trip plus its
+delay or at a timeout, and books the gate and control energy, the
+substrate charge, the idle currents and the output comparators'
+hysteresis and delay. The model bench (`python3 -m measure.model`, a
+command bench of signoff/hebo.toml) simulates three block decks in
+benches/model/ and the output comparator's bench at its corner with the
+cells that the sign-off hands over, takes every model figure from them,
+and at tt runs the transistor regulation with 1 mA on both outputs to
+compare the efficiencies. It also prints the model's cold start and its
+response to 1 ms load steps between 100 uA and 1 mA on each output. The
+datasheet (doc/datasheet.md) describes the model and the cold-start path.
+
 The whole-circuit testbenches share a board model (benches/include/) with
 the package, the passives and 1 pF on each logic and reference pad. A
 bench-side pacer holds every time step inside a pulse at 0.5 ns, and no
@@ -253,12 +267,12 @@ The tests and the whole sign-off, as CI runs them:
 | layout/ | Magic scripts of the drawn ZCD core and its leaf cells |
 | netlist/ | SPICE levels above the leaves: hebo_zcd.spice, hebo_top.spice |
 | rtl/ | the trim search in SystemVerilog |
-| model/ | real-number SystemVerilog models: the ZCD detector as the trim search sees it |
+| model/ | real-number SystemVerilog models: the converter (hebo_model.sv) and the ZCD detector as the trim search sees it |
 | flow/ | Yosys script for the transistor benches, and the OpenROAD flow of the trim logic with its SDC (make flow) |
-| benches/ | one ngspice deck a bench, board and passives in benches/include/ |
+| benches/ | one ngspice deck a bench, board and passives in benches/include/, the model's block decks in benches/model/ |
 | measure/ | Python measurements, tested in tests/ |
 | signoff/ | hebo.toml, hebo_zcd.toml, the locked limits, the pending list |
 | crossings/ | configuration and summary of the corner crossings (make crossings, outside CI) |
 | tests/ | tests of the measurements, test inputs in tests/cases/, the trim logic testbenches in tests/logic/, planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes, the step check, the crossings, the layout plot |
-| tools/ | synthesis netlist conversion, the step-check comparison, the layout plot |
+| doc/ | the datasheet and its plots, design review table, design failure notes, the step check, the crossings, the layout plot |
+| tools/ | synthesis netlist conversion, the step-check comparison, the layout plot, the datasheet plots |

@@ -110,6 +110,15 @@ drivers that stay powered from the outputs. A pd that rises during a pulse
 takes effect once the pulse has ended, so ready never falls in the middle of
 a pulse.
 
+The pd_pulse bench (by hand at tt on commit fa51465, whole circuit with the
+drawn core extracted and the trim RTL) raises pd inside a pulse and wakes
+the macro again. With pd raised 102 ns into a charge, the pulse ran to its
+detector's end (-7.5 mA) 502 ns after pd and peaked at 101.5 mA. With pd
+raised 27 ns into a release, the release ended on its detector 297 ns
+after pd. In both runs every gate was then held at its rail, ready rose
+again 33.2 to 33.4 us after pd fell, and no later peak exceeded 101.7 mA.
+ss and ff were not run.
+
 The power-down current (powerdown_current row, section 4) is read with the
 outputs held at 3.3 V and 5.0 V by sources, the loads off and clk running
 at 1 MHz, with the trim logic as synthesized kit cells.
