@@ -10,7 +10,9 @@ and the fast process with hot and the high supply (ff). The crossings run the
 shortest testbench of each block at corners that the specification's ranges
 allow but the lock does not pair, and the single-pulse testbench with the
 inductor and the output capacitors 20 % away from their values. Every figure
-below is from the schematic, on the circuit of commit 7283062.
+in sections 2 and 3 is from the schematic, on the circuit of commit
+7283062. Section 4 gives the run on commit 553501c with the drawn core
+extracted.
 
 `make crossings` runs them one at a time through `signoff sim` with the
 configuration crossings/hebo_crossings.toml. It includes the locked limits,
@@ -489,3 +491,43 @@ The following were not run at the crossings:
 - hebo_divider, which has no block testbench of its own and is simulated only
   inside the whole circuit,
 - the passive factors at the added corners, which run at ss and ff only.
+
+4. Run with the drawn core
+==========================
+
+`make -j2 crossings` was run again on the circuit of commit 553501c, with
+the drawn ZCD core extracted (capacitance) and the other blocks from their
+schematics. Every run ran to its end. The bias reference, the output
+comparators and the trim search met every budget at the three added
+corners, and the single pulse met every budget at slow_cold,
+slow_cold_high and at every ss variant of the passives. The table below
+lists every row missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Budget
+     - Missed at
+   * - zcd_delay_5v0
+     - 8 ns
+     - 21.46 ns (slow_cold), 20.75 ns (slow_cold_high), 19.78 ns
+       (fast_hot_low)
+   * - zcd_delay_3v3
+     - 12 ns
+     - 25.91 ns (slow_cold), 25.06 ns (slow_cold_high), 23.27 ns
+       (fast_hot_low)
+   * - pulse_junction_3v3
+     - 1.5 ns
+     - 2.67 ns (fast_hot_low), and at ff 2.77 ns (L and C x0.8),
+       10.46 ns (L x0.8) and 1.61 ns (L x1.2)
+
+The detector delays are those of the extracted core, which misses the
+design plan's budgets at every corner (design failure note "Drawn ZCD core
+three times slower than its schematic"), while the turn-off currents that
+the budgets protect stay within their rows: -12.39 / -7.98 mA at
+fast_hot_low and -10.4 to -12.8 / -5.9 to -7.5 mA over the passives. The
+3.3 V pulse's junction time exceeds 1.5 ns only at the fast process with
+the low supply or a short inductance. At the locked ff corner it is
+1.0 ns, and its cause has not been traced. All three stand in
+signoff/pending.
