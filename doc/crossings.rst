@@ -529,5 +529,7 @@ the budgets protect stay within their rows: -12.39 / -7.98 mA at
 fast_hot_low and -10.4 to -12.8 / -5.9 to -7.5 mA over the passives. The
 3.3 V pulse's junction time exceeds 1.5 ns only at the fast process with
 the low supply or a short inductance. At the locked ff corner it is
-1.0 ns, and its cause has not been traced. All three stand in
-signoff/pending.
+1.0 ns. The earlier misses were read as ringing that the measurement
+counted (section 3.1), and the measurement now reads the substrate
+current instead, yet these misses remain. Their waveforms have not been
+examined. All three stand in signoff/pending.
