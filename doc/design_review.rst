@@ -254,14 +254,17 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The CI run of commit 0d5191b took 93
-       CPU-minutes and 12 min 55 s on 8 cores, under the 150 CPU-minutes
-       allowed, with each regulation run at 170 to 459 CPU-seconds. On a
-       more loaded machine (commit d25fff0, 127 CPU-minutes) the three runs
-       with one output at 100 uA and the other at 1 mA took 500 to 606 s,
-       over the 8 CPU-minutes aimed at, as their window must hold the light
-       output's whole burst (130 us) while the heavy one pulses 14 to 20
-       times. The wake-up run stops after 10,000 time points in CI.
+     - cpu_s of every bench. The CI run of commit 80ea28c took 138
+       CPU-minutes and 34 min 16 s on 8 cores, under the 150 CPU-minutes
+       allowed. It holds the model bench at three corners, with one
+       transistor regulation run at tt, and the planted MP3 well fault,
+       whose rerun of the model bench took 828 s of the faults check. Each
+       regulation run took 237 to 547 CPU-seconds, and the six runs with
+       one output at 100 uA and the other at 1 mA took 352 to 547 s, over
+       the 8 CPU-minutes aimed at in two cases, as their window must hold
+       the light output's whole burst (130 us) while the heavy one pulses
+       14 to 20 times. The wake-up run stops after 10,000 time points in
+       CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

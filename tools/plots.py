@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import benches, model  # noqa: E402
-from measure.waveform import load  # noqa: E402
+from measure.waveform import load, lowpass  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
@@ -113,11 +113,14 @@ def wakeup(table, out, source):
     time = 1e6 * data["time"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.2), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
-    top.plot(time, 100 * (data["vo3"] / 3.3 - 1), label="out3v3", color="tab:blue")
-    top.plot(time, 100 * (data["vo5"] / 5.0 - 1), label="out5v0", color="tab:orange")
+    # Read through the regulation bench's 20 MHz limit, as the row is
+    vo3 = lowpass(data["time"], data["vo3"], benches.RIPPLE_BANDWIDTH)
+    vo5 = lowpass(data["time"], data["vo5"], benches.RIPPLE_BANDWIDTH)
+    top.plot(time, 100 * (vo3 / 3.3 - 1), label="out3v3", color="tab:blue")
+    top.plot(time, 100 * (vo5 / 5.0 - 1), label="out5v0", color="tab:orange")
     for limit in (-3.0, 3.0):
         top.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
-    top.set_ylabel("output error (%)")
+    top.set_ylabel("output error, 20 MHz (%)")
     top.legend(fontsize=7)
     top.grid(True, linewidth=0.3)
     bottom.plot(time, data["cal"], label="cal", color="tab:green")

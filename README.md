@@ -29,13 +29,14 @@ successive-approximation trim of both detectors before switching starts.
 ## 1. Results
 
 The figures below come from a run of `bash .ci/run` on a clean clone of
-commit 0d5191b, with the shared material beside it and an empty HOME. It
-took 12 min 55 s on 8 cores and 93 CPU-minutes, and it ended in
-`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. A run of commit
-d25fff0, whose circuits and benches are the same, gave the same figures. The ZCD core is
+commit 80ea28c, with the shared material beside it and an empty HOME. It
+took 34 min 16 s on 8 cores and 138 CPU-minutes (user and system time of
+every process), and it ended in
+`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. The ZCD core is
 the drawn layout, extracted with its capacitances, in every bench. The
 other blocks are simulated from their schematics, as no layout is drawn
-for them.
+for them. The datasheet (doc/datasheet.md) gives every figure with its
+conditions.
 
 The table gives each row at each corner it runs.
 
@@ -43,91 +44,55 @@ The table gives each row at each corner it runs.
 |---|---|---|---|---|
 | Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.67 % | 0.59 % | 0.56 % |
 | Output error, 100 uA / 100 uA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.59 % |
-| Output error, 1 mA / 100 uA (vout_regulation) | 3 % | 0.68 % | 0.61 % | 0.57 % |
+| Output error, 1 mA / 100 uA (vout_regulation) | 3 % | 0.68 % | 0.62 % | 0.57 % |
 | Output error, 100 uA / 1 mA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.62 % |
-| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 93.5 % | 88.3 % | 94.2 % |
+| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.4 % | 88.7 % |
 | Turn-off current 3.3 V, all four load points | +-20 mA | -8.6 to -7.6 mA | -10.9 to -9.4 mA | -7.1 to -6.6 mA |
-| Turn-off current 5.0 V, all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.6 mA | -13.1 to -11.2 mA |
-| Peak current in the window | 100 mA +-20 % | 101.2 to 101.6 mA | 101.3 to 102.3 mA | 105.6 to 106.1 mA |
+| Turn-off current 5.0 V, all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.7 mA | -13.1 to -11.3 mA |
+| Peak current in the window | 100 mA +-20 % | 101.1 to 101.6 mA | 101.2 to 102.3 mA | 105.6 to 106.1 mA |
 | Wake-up to 3 % | 200 us | no figure in CI | no figure in CI | no figure in CI |
-| Quiescent current | 40 uA | 6.64 uA | | |
+| Quiescent current | 40 uA | 7.00 uA | | |
 | Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA |
 | Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us |
 | 3.3 V detector trip after trim, 10 samples | +-3 mV | -2.44 to 0.35 mV | -2.46 to 0.83 mV | -3.28 to 2.17 mV (missed) |
 | 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.25 to 0.27 mV | -2.03 to 0.38 mV | -3.03 to 1.65 mV (missed) |
 | 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -7.4 to 7.4 / -9.5 to 13.0 mV | -8.0 to 6.8 / -9.8 to 12.3 mV | -6.8 to 7.6 / -8.5 to 13.1 mV |
-| Detector hysteresis 3.3 V / 5.0 V, 10 samples | printed | 12.7 to 15.9 / 11.1 to 13.7 mV | 10.0 to 12.6 / 8.0 to 9.8 mV | 15.3 to 18.8 / 13.5 to 16.4 mV |
-| hebo_zcd: 5.0 V trip after trim, drawn core, 10 samples (its row runs at tt only) | +-3 mV | -2.25 to 0.27 mV | | |
+| Model efficiency less transistor efficiency, 1 mA / 1 mA (model_agreement) | +-3 points | -0.61 points (88.1 % / 88.7 %) | | |
+| Cold start to regulation on the model (stretch) | 1 ms | no figure | no figure | no figure |
+| Trim logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| Routed trim logic: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 17.53 ns, 0.104 ns, 0 | | |
+| hebo_zcd: 5.0 V trip after trim, drawn core, 10 samples | +-3 mV | -2.25 to 0.27 mV | | |
 
 The drawn core and its three leaf cells have no error in the sign-off's
-DRC (the kit's KLayout deck and Magic's full rules) and match their
-schematics in LVS, and the planted missing DAC unit fails LVS as it must.
-hebo_zcd's own row runs at tt only, as its locked row asks for mismatch
-samples at the typical corner; the same trip on the drawn core at ss and ff
-is hebo's zcd_trip_5v0 row above. Its area is 80,422 um2. Every
-regulation run printed cal and ready at 20.002 and 36.005 to 36.009 us,
-against 20.001 and 36.001 us for the RTL in Icarus with the same clock and
-pd, and no release ran to its timeout. No run counted a charge started
-with no output sagged or a charge repeated inside a pulse. The output error
-is read through a 20 MHz bandwidth limit. Efficiency at the other load
-points is printed but has no row; it ranged from 87.5 to 94.3 %. The
-efficiency of a window that holds one burst of each output moves by a few
-points between nearly equal circuits (93.5 % at tt here, 92.7 % and 93.9 %
-in the CI runs of d203655 and f5eb5a6).
+DRC and match their schematics in LVS. Its area is 80,422 um2. The four
+planted faults are each caught: a bias start-up device on the wrong node
+(bias_startup), MP3's well on out3v3 (model_agreement), a SAR bit on the
+wrong comparator polarity (logic_bench) and a missing DAC unit (LVS of
+hebo_zcd). Every regulation run printed cal and ready at 20.002 and 36.005
+to 36.009 us, against 20.001 and 36.001 us for the RTL in Icarus with the
+same clock and pd. No run counted a charge started with no output sagged,
+a charge repeated inside a pulse, or a release ended by its timeout. The
+output error is read through a 20 MHz bandwidth limit. Efficiency is read
+over a window whose ends have the inductor at rest (doc/failures), and
+ranged from 87.6 to 89.3 % over the other load points. The regulation runs
+took 237 to 547 CPU-seconds each, and two of the six mixed-load runs
+(488 s at tt and 547 s at ss) were over the 8 CPU-minutes aimed at.
 
-The wake-up has no figure in CI because a whole wake-up costs 37 to 52
-CPU-minutes. Hand runs on commit c31f413 with the schematic core (signoff
-sim, `--at points=300000`) took 78.1 us at tt, 85.5 us at ss and 70.4 us at
-ff. The regulation runs took 170 to 459 CPU-seconds each. On a more
-loaded machine (the run of d25fff0, 127 CPU-minutes in all) the three with
-one output at 100 uA and the other at 1 mA took 500 to 606 CPU-seconds,
-over the 8 CPU-minutes aimed at.
-
-The routed trim logic (section 2) met its three rows in a run of
-`signoff sim signoff/hebo.toml trim_flow` on commit 11d7ce8, outside the CI
-run above. Its worst setup slack was 17.53 ns at ss_100C_1v60 (an output
-path against its 20 ns bound) and its worst hold slack 0.104 ns at
-ff_n40C_1v95, against a repair margin of 0.1 ns. The flow's own final
-report, with both corners in one session, gave 0.093 ns. The router's DRC,
-the antenna check, KLayout's DRC and the final report's slew, fanout,
-capacitance, setup and hold counts found no violation. The run took 95 s
-and 1.6 CPU-minutes on one thread.
+The wake-up has no figure in CI because a whole wake-up costs 27 to 39
+CPU-minutes. `make wakeup-hand` with the drawn core took 79.8 us at tt
+(commit e379fd8), 87.5 us at ss and 72.7 us at ff (commit 553501c). The
+converter model's cold start does not reach regulation within 10 ms at any
+corner, so the stretch row has no figure (datasheet, section 7). The
+cold-start bench by hand (commit 553501c) reached 140 mA at ff from a
+discharged out3v3, against 120 mA, and the corner crossings (make
+crossings, same commit) miss the design plan's detector delay and, at ff
+with a low supply or a short inductance, the 1.5 ns junction time of the
+3.3 V pulse. These stand in `signoff/pending`, which CI prints, with their
+reasons.
 
 `make step-check` on commit f5eb5a6 (drawn core) matched the first ten
-pulses at the benches' own steps with a fixed 0.1 ns step: the same
-sequence, peaks within 0.10 mA and turn-off currents within 0.15 mA
-(doc/step_check.rst). The corner crossings (doc/crossings.rst) were run on
-an earlier circuit with the schematic core. The open items, with their
-reasons, are in `signoff/pending`, which CI prints.
-
-The cold-start bench (coldstart_pulses) is run by hand, not in CI. It
-starts from out5v0 at vin - 0.6 V and out3v3 at 1.0 V with 1 mA loads and
-the trim stand-in, and runs 17 us of pulses after ready. The table gives
-its figures on commit 89879ef (`signoff sim signoff/hebo.toml
-coldstart_pulses --corner C`, drawn core extracted).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Pulses after ready | 5 | 5, the last cut by the end of the run | 6 |
-| 3.3 V releases handed to out5v0 | 3 of 3 | 2 of 2 | 3 of 3 |
-| Hand-off after the 3.3 V release starts | 98 ns | 119 ns | 80 ns |
-| Highest inductor current | 99.3 mA | 85.6 mA | 113.7 mA |
-| Highest current at a charge start | 0.08 mA | 0.03 mA | 0.78 mA |
-| Release end to next charge | 3.2 us | 3.5 us | 2.6 us |
-| out5v0 rise / out3v3 rise over the run | 78 / 24 mV | 115 / 35 mV | 102 / 28 mV |
-| CPU time | 370 s | 327 s | 354 s |
-
-At ss the releases did not alternate once (two 5.0 V releases in a row),
-and the high-side gates drift on between cold pulses while out5v0 is near
-1 V (cold_gate_hold in `signoff/pending`). On the same commit, hand runs of
-the regulation bench with 1 mA on both outputs gave the output error,
-efficiency, turn-off currents and peaks of the table above at ss and ff,
-and at tt all but the efficiency, 92.0 % against 93.5 %. A run of commit 7bf4bc4 on the same machine gave 93.5 %, with
-input and load energy in the window within 0.02 % of the new run and every
-charge within 2 ns of it. The difference comes from out5v0 sampled at the
-window's first point, 0.5 mV lower in the ring that follows the ready edge.
-The quiescent current is 7.00 uA at tt and the power-down current 0.91 uA
-at ff on that commit.
+pulses at the benches' own steps with a fixed 0.1 ns step
+(doc/step_check.rst). It was not repeated on the present circuit.
 
 ## 2. Design
 
@@ -207,9 +172,10 @@ After a long sleep under load out5v0 sits a junction drop below vin and
 out3v3 lower still. A release into an output below vin never reaches zero
 current, so the macro has its own cold-start path. hebo_cold raises cold
 while out3v3 is below vin + 0.6 V (0.56 to 0.68 V over corners and supply).
-While cold is high and out5v0 still asks for charge, hebo_ctrl ends each
-3.3 V release after about 100 ns and hands the current to out5v0 through
-MP5, where the 5.0 V detector or its 300 ns timeout ends it. Until out5v0
+While cold is high, out5v0's request starts a 3.3 V pulse and out3v3's
+starts none, and hebo_ctrl ends each such 3.3 V release after about 30 ns
+and hands the current to out5v0 through MP5, where the 5.0 V detector or
+its 300 ns timeout ends it. Until out5v0
 passes about 3 V those pulses run in diode mode, through MP5's drain
 junction and the little drive its gate gets. The current left after such a
 release decays through that junction for 1 to 2 us, so while cold is high
@@ -239,8 +205,8 @@ KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, trapezoidal integration with
 xmu 0.4 and xtrtol 7. The output error is read through a 20 MHz bandwidth
 limit, as ripple is on a bench, because the 0.5 nH of each output
 capacitor gives a sub-nanosecond spike at every switch edge. The regulation
-bench prints the unfiltered figure as vout_peak_error_pct, 8.9 to 9.9 % in
-the CI run of 0d5191b (extracted core).
+bench prints the unfiltered figure as vout_peak_error_pct, 8.8 to 10.0 % in
+the CI run of 80ea28c (extracted core).
 
 ## 3. Set-up
 

@@ -79,7 +79,38 @@ the testbenches.
 
 ## 4. Electrical characteristics
 
-ELECTRICAL_TABLE
+The table gives each row of the specification at each corner it runs, from
+the CI run of commit 80ea28c: the detector core is its extracted layout
+and the other blocks are schematics. Output error is read through a
+20 MHz bandwidth limit. Efficiency is read over a window that begins and
+ends with the inductor at rest.
+
+| Parameter | Condition | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Output error | 1 mA / 1 mA | 3 % | 0.67 % | 0.59 % | 0.56 % |
+| Output error | 100 uA / 100 uA | 3 % | 0.51 % | 0.47 % | 0.59 % |
+| Output error | 1 mA on out3v3, 100 uA on out5v0 | 3 % | 0.68 % | 0.62 % | 0.57 % |
+| Output error | 100 uA on out3v3, 1 mA on out5v0 | 3 % | 0.51 % | 0.47 % | 0.62 % |
+| Efficiency | 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.4 % | 88.7 % |
+| Efficiency, other load points | no row | | 87.8 to 89.3 % | 87.6 to 88.9 % | 88.1 to 89.2 % |
+| Turn-off current, 3.3 V | all four load points | +-20 mA | -8.6 to -7.6 mA | -10.9 to -9.4 mA | -7.1 to -6.6 mA |
+| Turn-off current, 5.0 V | all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.7 mA | -13.1 to -11.3 mA |
+| Peak current | all four load points | 100 mA +-20 % (design plan) | 101.1 to 101.6 mA | 101.2 to 102.3 mA | 105.6 to 106.1 mA |
+| Wake-up to 3 % | outputs 5 % low, 1 mA loads | 200 us | 79.8 us (by hand) | 87.5 us (by hand) | 72.7 us (by hand) |
+| Quiescent current | dividers included, no pulse | 40 uA | 7.00 uA | | |
+| Power-down current | vin + out3v3 + out5v0, clk running | 2 uA | | | 0.91 uA |
+| Bias start-up | pd falling to 90 % | 10 us | 0.26 us | 0.39 us | 0.20 us |
+| 3.3 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.44 to 0.35 mV | -2.46 to 0.83 mV | -3.28 to 2.17 mV (missed) |
+| 5.0 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.25 to 0.27 mV | -2.03 to 0.38 mV | -3.03 to 1.65 mV (missed) |
+| 3.3 V detector offset before trim | 10 samples | printed | -7.4 to 7.4 mV | -8.0 to 6.8 mV | -6.8 to 7.6 mV |
+| 5.0 V detector offset before trim | 10 samples | printed | -9.5 to 13.0 mV | -9.8 to 12.3 mV | -8.5 to 13.1 mV |
+| Detector hysteresis 3.3 V / 5.0 V | 10 samples | printed | 12.7 to 15.9 / 11.1 to 13.7 mV | 10.0 to 12.6 / 8.0 to 9.8 mV | 15.3 to 18.8 / 13.5 to 16.4 mV |
+| Model agreement | efficiency, model less transistors, 1 mA / 1 mA | +-3 points | -0.61 points | | |
+
+The wake-up figures come from hand runs (section 5), because CI stops each
+wake-up after 10,000 time points. No regulation run counted a charge
+started with no output sagged, a charge repeated inside a pulse, or a
+release ended by its timeout.
 
 ## 5. Wake-up and trim sequence
 
@@ -90,16 +121,31 @@ the logic's reset on a clock edge. The logic waits 16 clocks, raises cal
 half-step unit in), waits 4 clocks, and then runs the successive
 approximation on both detectors at once, three clocks a bit through
 two-flop synchronisers. It then clears cal and raises ready, and switching
-starts. At 1 MHz, cal rises about 20 us and ready about 36 us after pd
-falls (20.002 and 36.005 to 36.009 us in every regulation run of the CI
-run, against 20.001 and 36.001 us for the RTL in Icarus).
+starts. At 1 MHz, cal rises about 18 us and ready about 34 us after pd
+falls. In every regulation run of the CI run, with pd falling at 2 us, cal
+rose at 20.002 us and ready at 36.005 to 36.009 us, against 20.001 and
+36.001 us for the RTL alone in Icarus with the same clock and pd.
 
 The clock is needed only for this search. The macro's clock gate closes
 once ready has risen and while pd is high, so a clock left running costs no
 trim-logic power, and the host may stop it after ready. The codes hold
 without a clock until the next wake-up.
 
-WAKEUP_TEXT
+With both outputs sagged 5 % and 1 mA loads, pd falling at 5 us, both
+outputs are back within 3 % after the times below (wakeup_time row,
+200 us allowed). A whole wake-up costs 27 to 39 CPU-minutes, so CI stops
+each run after 10,000 time points and the row stays open there. The figures
+come from `make wakeup-hand` (drawn core extracted, 300,000 time points).
+
+| Corner | Back within 3 % | Pulses | Run |
+|---|---|---|---|
+| tt | 79.8 us | 93 | commit e379fd8 |
+| ss | 87.5 us | 101 | commit 553501c |
+| ff | 72.7 us | 78 | commit 553501c |
+
+The circuits of the two commits differ only in the cold-start path, which
+is idle when out3v3 is above vin + 0.6 V. cal rose at 23.0 us and ready at
+39.0 us in these runs, 18 and 34 us after pd fell.
 
 ## 6. Power-down
 
@@ -170,13 +216,16 @@ tt by the first charge). At ff that current plus the first charge reaches
 140 mA. The same lack of hold lets the high-side gates drift on between
 cold pulses at ss. This is open (section 11).
 
-The model carries the same path (section 8). It shows that the path is
-safe but slow: with 1 mA loads, 10 ms after pd falls out5v0 has reached
-2.88 V and out3v3 2.00 V, and with 100 uA loads out5v0 regulates after
-3.8 ms while out3v3 stalls at 1.88 V, where the charge of the 30 ns
-hand-offs equals its load (model bench figures of commit MODELCOMMIT at
-tt). The cold start to regulation therefore misses the specification's
-stretch row of 1 ms on the model, and the row has no figure (section 11).
+The model carries the same path (section 8). It shows the path to be safe
+but slow. In the CI run of commit 80ea28c, 10 ms after pd falls with 1 mA
+loads, out3v3 has reached 2.00, 1.96 and 1.48 V and out5v0 2.88, 4.93 and
+5.00 V at tt, ss and ff, with no inductor current above 119.8 mA and
+out5v0 never above its regulation. A hand run of the model with the tt
+block figures and 100 uA loads has out5v0 in regulation after 3.8 ms,
+while out3v3 stalls at 1.88 V, where the charge of the 30 ns hand-offs
+equals its load. The cold start to regulation therefore misses the
+specification's stretch row of 1 ms on the model, and the row has no
+figure (section 11).
 
 ## 8. Converter model
 
@@ -193,7 +242,8 @@ section 7.
 
 The model bench (command bench "model") simulates, at its corner, three
 block decks in benches/model/ and the output comparator's bench, with the
-cells that the sign-off hands over, and takes every model figure from them.
+cells that the sign-off hands over, and takes every model figure from
+them. The table below lists what each deck gives.
 
 | Figure | Block deck |
 |---|---|
@@ -206,7 +256,40 @@ At tt it also runs the transistor regulation bench with 1 mA on both
 outputs and compares the efficiencies (model_agreement). Both are read over
 a window that begins and ends with the inductor at rest.
 
-MODEL_TABLE
+The table gives the block figures and the model's results at each corner,
+from the CI run of commit 80ea28c. The block figures are those of the
+schematic blocks with the drawn core extracted. Every figure on the model's
+side is the model's.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| MN / MP5 / MP3 on-resistance at 50 mA | 0.80 / 1.64 / 1.62 ohm | 0.68 / 1.43 / 1.40 ohm | 0.90 / 1.82 / 1.77 ohm |
+| Peak current, 5.0 V pulse | 101.7 mA | 98.8 mA | 108.4 mA |
+| Detector and turn-off delay from zero current, 5.0 V / 3.3 V | 13.9 / 20.4 ns | 14.1 / 21.1 ns | 14.9 / 22.2 ns |
+| Gate and control energy from out5v0, 5.0 V pulse | 1.12 nJ | 1.12 nJ | 1.15 nJ |
+| Switch node capacitance | 4.8 pF | 4.7 pF | 5.4 pF |
+| MP5 junction at 50 mA: drop / share into out5v0 | 0.90 V / 23 % | 0.98 V / 33 % | 0.82 V / 23 % |
+| Model efficiency, 1 mA / 1 mA, 1 ms window | 88.1 % | 87.6 % | 88.5 % |
+| Transistor efficiency, same loads | 88.7 % | | |
+| efficiency_delta_pts (model_agreement, +-3) | -0.61 | | |
+| Model turn-off current 3.3 V / 5.0 V | -6.7 / -9.7 mA | -7.7 / -10.4 mA | -6.4 / -9.7 mA |
+| Largest output error in 1 ms load steps, 3.3 V / 5.0 V | 0.49 / 0.41 % | 0.53 / 0.36 % | 0.36 / 0.10 % |
+| Cold start, 1 mA loads, 10 ms: out3v3 / out5v0 reached | 2.00 / 2.88 V | 1.96 / 4.93 V | 1.48 / 5.00 V |
+| Cold start, largest inductor current | 112.0 mA | 108.0 mA | 119.8 mA |
+
+The load steps take each output in turn from 100 uA to 1 mA and back,
+each level held for 1 ms, with the other output at 1 mA. No release ended
+by its timeout in them. The model's turn-off currents are 1 to 7 mA less
+negative than those of the transistor regulation runs (section 4). Its
+detector delay is read from one pulse of the pulse_energy deck, and the
+cause of the difference has not been examined. The cold start reaches regulation at no
+corner within 10 ms, so the stretch row coldstart_model has no figure
+(section 7).
+
+The planted fault in a circuit ties MP3's n-well to out3v3 instead of
+vmax3 (tests/faults/mp3_well_on_output.patch). Every 5.0 V pulse then
+drives MP3's drain junction, the transistor efficiency falls far from the
+model's, and model_agreement fails.
 
 ## 9. Drawn core
 
@@ -264,14 +347,37 @@ one corner a session, with a 5 % derate early and late. pd and the
 comparator inputs have no clock and are bounded at 20 ns, as are the
 outputs, with no hold check on either.
 
-LOGIC_TABLE
+The table below gives the logic's figures from the CI run.
+
+| Row | Figure | Limit | CI run |
+|---|---|---|---|
+| logic_bench | failed checks of 1186 in 70 searches | 0 | 0 |
+| logic_reset | unknown or floating outputs in 360 samples, RTL and gate level each | 0 | 0 |
+| flow_setup_slack | worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | at least 0 ns | 17.53 ns (an output path, slow corner) |
+| flow_hold_slack | worst hold slack, same corners | at least 0 ns | 0.104 ns (fast corner) |
+| flow_violations | routing DRC, antenna, KLayout DRC, slew, fanout, capacitance, setup and hold counts | 0 | 0 |
+
+The planted fault in the logic keeps the last SAR bit on the wrong
+comparator polarity (tests/faults/sar_polarity.patch), and the logic bench
+catches it.
 
 ## 11. Not met
 
 The items below are not met or not built. Each stands in signoff/pending
 with its best figure, except the stretch row, which gates nothing.
 
-NOTMET_LIST
+| Item | Best figure | Reason |
+|---|---|---|
+| zcd_trip_3v3 and zcd_trip_5v0 at ff | -3.28 mV (2 of 10 samples) and -3.03 mV (1 of 10) in the CI run; best -3.03 mV in 1 of 30 on commit f5eb5a6 | The trim step grows to about 5 mV at 85 C, and the search rounds toward the negative side because the comparator does not finish a rising edge near its threshold within the one clock it is given. Three attempts are recorded in the design failure note "Trim search rounds one way at ff with the drawn core". tt and ss are met. |
+| wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 27 to 39 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
+| coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
+| Cold-start bench at ff | 140.0 mA against 120 mA, first pulse | With out5v0 a junction below vin MP3's gate is not held off, so current flows into the discharged out3v3 before the first charge. The same lets the high-side gates drift on at ss. A holder that works from about 1 V on out5v0 is not built. |
+| Detector delay budget of the design plan | 19.8 to 21.5 ns (5.0 V) and 23.3 to 25.9 ns (3.3 V) against 8 and 12 ns, at the crossing corners | The extracted core's wiring slows the comparator. The turn-off rows that the budget protects are met at every corner. |
+| Junction time of the 3.3 V pulse at the crossings | 2.67 ns at ff with 1.62 V, up to 10.5 ns at ff with the inductance 20 % low, against 1.5 ns | Not traced. It is 1.0 ns at the locked ff corner. |
+
+The crossing results are in doc/crossings.rst (section 4). Each
+regulation run is meant to stay under 8 CPU-minutes, and in the CI run the
+six mixed-load runs took 352 to 547 CPU-seconds, two of them over.
 
 ## 12. Plots
 
