@@ -143,8 +143,9 @@ come from `make wakeup-hand` (drawn core extracted, 300,000 time points).
 | ss | 87.5 us | 101 | commit 553501c |
 | ff | 72.7 us | 78 | commit 553501c |
 
-The circuits of the two commits differ only in the cold-start path, which
-is idle when out3v3 is above vin + 0.6 V. cal rose at 23.0 us and ready at
+The circuits of the two commits differ in the cold-start path, which is
+idle when out3v3 is above vin + 0.6 V, and in the rail of three pull-ups in
+MN's gate chain, which equals out5v0 in regulation. cal rose at 23.0 us and ready at
 39.0 us in these runs, 18 and 34 us after pd fell.
 
 ## 6. Power-down
@@ -251,6 +252,13 @@ them. The table below lists what each deck gives.
 | switch node capacitance, MP5 junction drop and the share of its current that reaches out5v0 | power_stage: hebo_power at rest and with 50 mA into a low out5v0 |
 | idle currents of vin and the outputs, divider ratios | idle_current: bias, both output comparators and the dividers |
 | comparator thresholds and delay | vcomp |
+
+A few figures are constants of the model rather than block results: the
+board's passives, the release timeouts (300 and 700 ns), the 100 ns
+off-time, the time from pd to ready (36 us), and the cold-start path's
+threshold (vin + 0.6 V), hand-off (30 ns), wait (3.2 us, the tt value of
+the cold-start bench) and diode-mode limit (3.0 V). These are the design's
+values and are the same at every corner.
 
 At tt it also runs the transistor regulation bench with 1 mA on both
 outputs and compares the efficiencies (model_agreement). Both are read over
