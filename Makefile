@@ -106,7 +106,9 @@ wakeup-hand: views
 	  --out build/wakeup-$(CORNER)
 
 # Datasheet plots from the last whole sign-off (make signoff), the hand
-# wake-up at tt and the model bench's tt run; PLOT_SOURCE names those runs
+# wake-up at tt and the model bench's tt run; PLOT_SOURCE names those runs.
+# They need the packages of tools/requirements-plots.txt, which CI does not
+# install.
 PLOT_SOURCE ?= local runs
 plots:
 	$(PYTHON) tools/plots.py --spec build/signoff/hebo/spec \

@@ -225,6 +225,9 @@ The tests and the whole sign-off, as CI runs them:
 
     bash .ci/run
 
+The datasheet plots (`make plots`, outside CI) also need
+`python3 -m pip install -r tools/requirements-plots.txt`.
+
 ## 4. Repository
 
 | Folder | Contents |
