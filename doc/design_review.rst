@@ -101,8 +101,10 @@ The table below lists the findings of the first review.
      - Bench zcd_delay (make crossings, with the budgets as rows of the
        crossing configuration); rows turnoff_current_3v3 and
        turnoff_current_5v0. The drawn core, extracted, misses the budget
-       (19.6 to 25.9 ns, doc/failures/zcd_core_extracted_delay.rst) while
-       the turn-off rows hold; listed under crossings in signoff/pending.
+       (19.8 to 25.9 ns in make crossings on commit 553501c,
+       doc/failures/zcd_core_extracted_delay.rst) while the turn-off rows
+       hold; listed as hebo_crossings:spec:zcd_delay_5v0 and _3v3 in
+       signoff/pending.
    * - 8
      - One 1 us release timeout lets a missed 5.0 V detection pull 2.4 % of
        a burst back out of out5v0.
