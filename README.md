@@ -102,7 +102,7 @@ levels above the leaves are hand-written SPICE in netlist/.
 
 | Block | Function |
 |---|---|
-| hebo_power | MN (nfet_g5v0d10v5, 0.74 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.6 ohm), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
+| hebo_power | MN (nfet_g5v0d10v5, 0.80 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.64 and 1.62 ohm, all at 50 mA and tt in the model bench of the CI run of d4004a7, schematic), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
 | hebo_driver | level shifters, sw-high dead-time detector, release NANDs and tapered gate drivers, MN's gate chain from vgd (vin while out5v0 is low) |
 | hebo_isense | 1:960 sense FET into res_high_po, comparator against a vref divider, 30 ns blanking |
 | hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, 100 ns off-time, internal power-down, cold-start hand-off and wait |
@@ -171,16 +171,17 @@ the same script.
 After a long sleep under load out5v0 sits a junction drop below vin and
 out3v3 lower still. A release into an output below vin never reaches zero
 current, so the macro has its own cold-start path. hebo_cold raises cold
-while out3v3 is below vin + 0.6 V (0.56 to 0.68 V over corners and supply).
+while out3v3 is below vin + 0.6 V (0.56 to 0.68 V over corners and supply, from a DC sweep of the schematic cell by hand on commit 89879ef whose deck was not kept).
 While cold is high, out5v0's request starts a 3.3 V pulse and out3v3's
 starts none, and hebo_ctrl ends each such 3.3 V release after about 30 ns
 and hands the current to out5v0 through MP5, where the 5.0 V detector or
 its 300 ns timeout ends it. Until out5v0
 passes about 3 V those pulses run in diode mode, through MP5's drain
 junction and the little drive its gate gets. The current left after such a
-release decays through that junction for 1 to 2 us, so while cold is high
-each pulse is followed by a wait of about 3 us before the next charge may
-start. MN's whole gate chain runs from vgd, which follows vin while out5v0
+release decays through that junction for 1.4 to 3.2 us, so while cold is
+high each pulse is followed by a wait of 2.6 to 3.5 us before the next
+charge may start (cold-start bench by hand on commit 89879ef, schematic
+blocks with the drawn core extracted). MN's whole gate chain runs from vgd, which follows vin while out5v0
 is low. In regulation cold stays low, and no pulse changes.
 
 model/hebo_model.sv is a real-number SystemVerilog model of the converter

@@ -177,7 +177,7 @@ held there through the inductor and MP5's drain junction, and out3v3 is
 discharged. MN's gate chain runs from a rail that follows vin while
 out5v0 is low, so charges end on the peak detector. A release into an
 output below vin never reaches zero current, so hebo_cold raises cold while
-out3v3 is below vin + 0.6 V (0.56 to 0.68 V over the corners and supply),
+out3v3 is below vin + 0.6 V (0.56 to 0.68 V over the corners and supply, from a DC sweep of the schematic cell by hand on commit 89879ef whose deck was not kept),
 and while cold is high the sequencer changes three things:
 
 - out5v0's request starts a 3.3 V pulse, and out3v3's own request starts
@@ -188,11 +188,13 @@ and while cold is high the sequencer changes three things:
   out5v0 passes about 3 V these are diode-mode releases, mostly through
   MP5's drain junction, whose current is shared with the substrate.
 - After each pulse the next charge waits about 3 us (3.2 us at tt, 3.5 us
-  at ss, 2.6 us at ff), because the current left after a release into a
+  at ss, 2.6 us at ff in the cold-start bench by hand on commit 89879ef), because the current left after a release into a
   low out5v0 decays only through that junction.
 
 In regulation cold is low and none of this acts. The quiescent current
-includes the detector's 0.2 to 0.6 uA.
+includes the detector's 0.2 to 0.6 uA (same DC sweep). The CI run of d4004a7
+measured 7.00 uA in all at tt, against 6.64 uA before the detector (CI run
+of 7bf4bc4).
 
 The coldstart_pulses bench (run by hand, whole circuit with the drawn core
 extracted, a stand-in for the trim logic that raises ready 5 us after pd
@@ -355,7 +357,8 @@ one corner a session, with a 5 % derate early and late. pd and the
 comparator inputs have no clock and are bounded at 20 ns, as are the
 outputs, with no hold check on either.
 
-The table below gives the logic's figures from the CI run.
+The table below gives the logic's figures from the CI run of d4004a7
+(Icarus RTL and gate level, and the routed layout's own extraction).
 
 | Row | Figure | Limit | CI run |
 |---|---|---|---|
