@@ -85,10 +85,8 @@ def regulation(path):
     figures["vout_5v0_mean_v"] = float(np.mean(part["vo5"]))
 
     rest_begin, rest_end = efficiency.window_at_rest(time, data["il"], begin)
-    rest = window(data, rest_begin, rest_end)
-    figures["efficiency_pct"] = efficiency.efficiency_pct(
-        rest["time"], rest["vin"], rest["iin"],
-        [(rest["vo3"], rest["io3"]), (rest["vo5"], rest["io5"])], OUTPUT_CAPACITANCE)
+    figures["efficiency_pct"] = efficiency.converter_efficiency_pct(
+        data, rest_begin, rest_end, OUTPUT_CAPACITANCE)
     figures["efficiency_window_us"] = 1e6 * (rest_end - rest_begin)
 
     ioff = {}

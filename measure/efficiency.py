@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .waveform import MeasureError
+from .waveform import MeasureError, window
 
 
 def energy(time, power):
@@ -76,3 +76,12 @@ def window_at_rest(time, inductor_current, ready, shortest=10e-6):
     if end - begin < shortest:
         raise MeasureError(f"window at rest of {1e6 * (end - begin):.1f} us is too short")
     return begin, end
+
+
+def converter_efficiency_pct(data, begin, end, output_capacitance):
+    """efficiency_pct of a whole-circuit table (vin, iin, vo3, io3, vo5, io5)
+    between begin and end."""
+    part = window(data, begin, end)
+    return efficiency_pct(part["time"], part["vin"], part["iin"],
+                          [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])],
+                          output_capacitance)

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import benches, efficiency
-from .waveform import MeasureError, crossings, load, window
+from .waveform import MeasureError, crossings, load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -148,10 +148,8 @@ def transistor_efficiency(path):
         begin, end = efficiency.window_at_rest(time, data["il"], ready[0])
     except MeasureError:
         begin, end, at_rest = ready[0] + efficiency.SETTLE, float(time[-1]), 0
-    part = window(data, begin, end)
-    result = efficiency.efficiency_pct(part["time"], part["vin"], part["iin"],
-                                       [(part["vo3"], part["io3"]), (part["vo5"], part["io5"])],
-                                       benches.OUTPUT_CAPACITANCE)
+    result = efficiency.converter_efficiency_pct(data, begin, end,
+                                                 benches.OUTPUT_CAPACITANCE)
     return result, end - begin, at_rest
 
 
