@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 180 1920 0 1 {name=l72_G lab=r5h}
 C {devices/lab_pin.sym} 220 1950 0 0 {name=l72_S lab=vss}
 C {devices/lab_pin.sym} 220 1920 0 0 {name=l72_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1920 0 0 {name=MNup spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1}
-C {devices/lab_pin.sym} 640 1890 0 0 {name=l73_D lab=out3v3}
+C {devices/lab_pin.sym} 640 1890 0 0 {name=l73_D lab=upm}
 C {devices/lab_pin.sym} 600 1920 0 1 {name=l73_G lab=pull3}
 C {devices/lab_pin.sym} 640 1950 0 0 {name=l73_S lab=gp3v3}
 C {devices/lab_pin.sym} 640 1920 0 0 {name=l73_B lab=vss}
@@ -508,3 +508,21 @@ C {devices/lab_pin.sym} 3120 640 0 1 {name=l92_G lab=lsh}
 C {devices/lab_pin.sym} 3160 610 0 0 {name=l92_S lab=out5v0}
 C {devices/lab_pin.sym} 3160 640 0 0 {name=l92_B lab=out5v0}
 T {drives both release NANDs and the precharge} 3210 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 2560 0 0 {name=MPcut spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1}
+C {devices/lab_pin.sym} 640 2590 0 0 {name=l93_D lab=upm}
+C {devices/lab_pin.sym} 600 2560 0 1 {name=l93_G lab=low3}
+C {devices/lab_pin.sym} 640 2530 0 0 {name=l93_S lab=out3v3}
+C {devices/lab_pin.sym} 640 2560 0 0 {name=l93_B lab=vmax3}
+T {cuts MNup while out3v3 is below sw at rest, twice its width} 690 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2560 0 0 {name=MPlow spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+C {devices/lab_pin.sym} 1060 2590 0 0 {name=l94_D lab=low3}
+C {devices/lab_pin.sym} 1020 2560 0 1 {name=l94_G lab=out3v3}
+C {devices/lab_pin.sym} 1060 2530 0 0 {name=l94_S lab=vin}
+C {devices/lab_pin.sym} 1060 2560 0 0 {name=l94_B lab=vin}
+T {on where MP3 with its gate at out3v3 would be} 1110 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2560 0 0 {name=MNlow spiceprefix=X model=nfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1}
+C {devices/lab_pin.sym} 1480 2530 0 0 {name=l95_D lab=low3}
+C {devices/lab_pin.sym} 1440 2560 0 1 {name=l95_G lab=out3v3}
+C {devices/lab_pin.sym} 1480 2590 0 0 {name=l95_S lab=vss}
+C {devices/lab_pin.sym} 1480 2560 0 0 {name=l95_B lab=vss}
+T {weak, so low3 falls only once MPlow is off} 1530 2510 0 0 0.2 0.2 {}
