@@ -12,7 +12,7 @@
 Xpower    sw pgnd vss out3v3 out5v0 vmax3 gn gp5v0 gp3v3 ibwell hebo_power
 
 Xdriver   vin vss pgnd out5v0 out3v3 vmax3 lson rel5v0 rel3v3 off5v0 off3v3
-+         gn gp5v0 gp3v3 set5v0 set3v3 sw hebo_driver
++         gn gp5v0 gp3v3 set5v0 set3v3 sw cold hebo_driver
 
 Xisense   vin vss pgnd sw gn vref isen ibisen ibwell ipk hebo_isense
 

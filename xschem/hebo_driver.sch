@@ -22,6 +22,7 @@ C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=gp3v3}
 C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=set5v0}
 C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=set3v3}
 C {devices/iopin.sym} -200 640 0 0 {name=p17 lab=sw}
+C {devices/iopin.sym} -200 680 0 0 {name=p18 lab=cold}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNlsi spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l0_D lab=lsb}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l0_G lab=lson}
@@ -526,3 +527,47 @@ C {devices/lab_pin.sym} 1440 2560 0 1 {name=l95_G lab=out3v3}
 C {devices/lab_pin.sym} 1480 2590 0 0 {name=l95_S lab=vss}
 C {devices/lab_pin.sym} 1480 2560 0 0 {name=l95_B lab=vss}
 T {weak, so low3 falls only once MPlow is off} 1530 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 2560 0 0 {name=MNk3a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1900 2530 0 0 {name=l96_D lab=pon3}
+C {devices/lab_pin.sym} 1860 2560 0 1 {name=l96_G lab=cold}
+C {devices/lab_pin.sym} 1900 2590 0 0 {name=l96_S lab=k3m1}
+C {devices/lab_pin.sym} 1900 2560 0 0 {name=l96_B lab=vss}
+T {MNgp3 off between cold pulses, where out5v0 holds no state} 1950 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 2560 0 0 {name=MNk3b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 2320 2530 0 0 {name=l97_D lab=k3m1}
+C {devices/lab_pin.sym} 2280 2560 0 1 {name=l97_G lab=r3b}
+C {devices/lab_pin.sym} 2320 2590 0 0 {name=l97_S lab=vss}
+C {devices/lab_pin.sym} 2320 2560 0 0 {name=l97_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2720 0 0 {name=MNk3c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 220 2690 0 0 {name=l98_D lab=hold3}
+C {devices/lab_pin.sym} 180 2720 0 1 {name=l98_G lab=cold}
+C {devices/lab_pin.sym} 220 2750 0 0 {name=l98_S lab=k3m2}
+C {devices/lab_pin.sym} 220 2720 0 0 {name=l98_B lab=vss}
+T {sets MPhold on, beats MPh3b at 1.62 V} 270 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 2720 0 0 {name=MNk3d spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 640 2690 0 0 {name=l99_D lab=k3m2}
+C {devices/lab_pin.sym} 600 2720 0 1 {name=l99_G lab=r3b}
+C {devices/lab_pin.sym} 640 2750 0 0 {name=l99_S lab=vss}
+C {devices/lab_pin.sym} 640 2720 0 0 {name=l99_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2720 0 0 {name=MNk5a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1060 2690 0 0 {name=l100_D lab=gp5p}
+C {devices/lab_pin.sym} 1020 2720 0 1 {name=l100_G lab=cold}
+C {devices/lab_pin.sym} 1060 2750 0 0 {name=l100_S lab=k5m1}
+C {devices/lab_pin.sym} 1060 2720 0 0 {name=l100_B lab=vss}
+T {MNgp5 off between cold pulses} 1110 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2720 0 0 {name=MNk5b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1480 2690 0 0 {name=l101_D lab=k5m1}
+C {devices/lab_pin.sym} 1440 2720 0 1 {name=l101_G lab=r5b}
+C {devices/lab_pin.sym} 1480 2750 0 0 {name=l101_S lab=vss}
+C {devices/lab_pin.sym} 1480 2720 0 0 {name=l101_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 2720 0 0 {name=MNk5c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1900 2690 0 0 {name=l102_D lab=vin}
+C {devices/lab_pin.sym} 1860 2720 0 1 {name=l102_G lab=cold}
+C {devices/lab_pin.sym} 1900 2750 0 0 {name=l102_S lab=k5m2}
+C {devices/lab_pin.sym} 1900 2720 0 0 {name=l102_B lab=vss}
+T {lifts gp5v0 to a threshold below vin in 100 ns, off above it} 1950 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 2720 0 0 {name=MNk5d spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 2320 2690 0 0 {name=l103_D lab=k5m2}
+C {devices/lab_pin.sym} 2280 2720 0 1 {name=l103_G lab=r5b}
+C {devices/lab_pin.sym} 2320 2750 0 0 {name=l103_S lab=gp5v0}
+C {devices/lab_pin.sym} 2320 2720 0 0 {name=l103_B lab=vss}
