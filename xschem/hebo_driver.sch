@@ -509,12 +509,12 @@ C {devices/lab_pin.sym} 3120 640 0 1 {name=l92_G lab=lsh}
 C {devices/lab_pin.sym} 3160 610 0 0 {name=l92_S lab=out5v0}
 C {devices/lab_pin.sym} 3160 640 0 0 {name=l92_B lab=out5v0}
 T {drives both release NANDs and the precharge} 3210 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 2560 0 0 {name=MPcut spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 2560 0 0 {name=MPcut spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1}
 C {devices/lab_pin.sym} 640 2590 0 0 {name=l93_D lab=upm}
 C {devices/lab_pin.sym} 600 2560 0 1 {name=l93_G lab=low3}
 C {devices/lab_pin.sym} 640 2530 0 0 {name=l93_S lab=out3v3}
 C {devices/lab_pin.sym} 640 2560 0 0 {name=l93_B lab=vmax3}
-T {cuts MNup while out3v3 is below sw at rest, four times its width} 690 2510 0 0 0.2 0.2 {}
+T {cuts MNup while out3v3 is below sw at rest, twice its width} 690 2510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2560 0 0 {name=MPlow spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
 C {devices/lab_pin.sym} 1060 2590 0 0 {name=l94_D lab=low3}
 C {devices/lab_pin.sym} 1020 2560 0 1 {name=l94_G lab=out3v3}
