@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1900 2690 0 0 {name=l102_D lab=vin}
 C {devices/lab_pin.sym} 1860 2720 0 1 {name=l102_G lab=cold}
 C {devices/lab_pin.sym} 1900 2750 0 0 {name=l102_S lab=k5m2}
 C {devices/lab_pin.sym} 1900 2720 0 0 {name=l102_B lab=vss}
-T {lifts gp5v0 to a threshold below vin in 100 ns, off above it} 1950 2670 0 0 0.2 0.2 {}
+T {lifts gp5v0 to a threshold below vin, off above it} 1950 2670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 2720 0 0 {name=MNk5d spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 2320 2690 0 0 {name=l103_D lab=k5m2}
 C {devices/lab_pin.sym} 2280 2720 0 1 {name=l103_G lab=r5b}
@@ -576,7 +576,7 @@ C {devices/lab_pin.sym} 220 2850 0 0 {name=l104_D lab=vin}
 C {devices/lab_pin.sym} 180 2880 0 1 {name=l104_G lab=cold}
 C {devices/lab_pin.sym} 220 2910 0 0 {name=l104_S lab=k3m3}
 C {devices/lab_pin.sym} 220 2880 0 0 {name=l104_B lab=vss}
-T {MP3 off within 30 ns of a cold hand-off, MPhold finishes} 270 2830 0 0 0.2 0.2 {}
+T {MP3 off soon after a cold hand-off, MPhold finishes} 270 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 2880 0 0 {name=MNk3f spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
 C {devices/lab_pin.sym} 640 2850 0 0 {name=l105_D lab=k3m3}
 C {devices/lab_pin.sym} 600 2880 0 1 {name=l105_G lab=r3b}
