@@ -22,6 +22,7 @@ C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=gp3v3}
 C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=set5v0}
 C {devices/iopin.sym} -200 600 0 0 {name=p16 lab=set3v3}
 C {devices/iopin.sym} -200 640 0 0 {name=p17 lab=sw}
+C {devices/iopin.sym} -200 680 0 0 {name=p18 lab=cold}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNlsi spiceprefix=X model=nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l0_D lab=lsb}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l0_G lab=lson}
@@ -402,7 +403,7 @@ C {devices/lab_pin.sym} 180 1920 0 1 {name=l72_G lab=r5h}
 C {devices/lab_pin.sym} 220 1950 0 0 {name=l72_S lab=vss}
 C {devices/lab_pin.sym} 220 1920 0 0 {name=l72_B lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1920 0 0 {name=MNup spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1}
-C {devices/lab_pin.sym} 640 1890 0 0 {name=l73_D lab=out3v3}
+C {devices/lab_pin.sym} 640 1890 0 0 {name=l73_D lab=upm}
 C {devices/lab_pin.sym} 600 1920 0 1 {name=l73_G lab=pull3}
 C {devices/lab_pin.sym} 640 1950 0 0 {name=l73_S lab=gp3v3}
 C {devices/lab_pin.sym} 640 1920 0 0 {name=l73_B lab=vss}
@@ -508,3 +509,76 @@ C {devices/lab_pin.sym} 3120 640 0 1 {name=l92_G lab=lsh}
 C {devices/lab_pin.sym} 3160 610 0 0 {name=l92_S lab=out5v0}
 C {devices/lab_pin.sym} 3160 640 0 0 {name=l92_B lab=out5v0}
 T {drives both release NANDs and the precharge} 3210 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 2560 0 0 {name=MPcut spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1}
+C {devices/lab_pin.sym} 640 2590 0 0 {name=l93_D lab=upm}
+C {devices/lab_pin.sym} 600 2560 0 1 {name=l93_G lab=low3}
+C {devices/lab_pin.sym} 640 2530 0 0 {name=l93_S lab=out3v3}
+C {devices/lab_pin.sym} 640 2560 0 0 {name=l93_B lab=vmax3}
+T {cuts MNup while out3v3 is below sw at rest, twice its width} 690 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2560 0 0 {name=MPlow spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1}
+C {devices/lab_pin.sym} 1060 2590 0 0 {name=l94_D lab=low3}
+C {devices/lab_pin.sym} 1020 2560 0 1 {name=l94_G lab=out3v3}
+C {devices/lab_pin.sym} 1060 2530 0 0 {name=l94_S lab=vin}
+C {devices/lab_pin.sym} 1060 2560 0 0 {name=l94_B lab=vin}
+T {on where MP3 with its gate at out3v3 would be} 1110 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2560 0 0 {name=MNlow spiceprefix=X model=nfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1}
+C {devices/lab_pin.sym} 1480 2530 0 0 {name=l95_D lab=low3}
+C {devices/lab_pin.sym} 1440 2560 0 1 {name=l95_G lab=out3v3}
+C {devices/lab_pin.sym} 1480 2590 0 0 {name=l95_S lab=vss}
+C {devices/lab_pin.sym} 1480 2560 0 0 {name=l95_B lab=vss}
+T {weak, so low3 falls only once MPlow is off} 1530 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 2560 0 0 {name=MNk3a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1900 2530 0 0 {name=l96_D lab=pon3}
+C {devices/lab_pin.sym} 1860 2560 0 1 {name=l96_G lab=cold}
+C {devices/lab_pin.sym} 1900 2590 0 0 {name=l96_S lab=k3m1}
+C {devices/lab_pin.sym} 1900 2560 0 0 {name=l96_B lab=vss}
+T {MNgp3 off between cold pulses, where out5v0 holds no state} 1950 2510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 2560 0 0 {name=MNk3b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 2320 2530 0 0 {name=l97_D lab=k3m1}
+C {devices/lab_pin.sym} 2280 2560 0 1 {name=l97_G lab=r3b}
+C {devices/lab_pin.sym} 2320 2590 0 0 {name=l97_S lab=vss}
+C {devices/lab_pin.sym} 2320 2560 0 0 {name=l97_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2720 0 0 {name=MNk3c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 220 2690 0 0 {name=l98_D lab=hold3}
+C {devices/lab_pin.sym} 180 2720 0 1 {name=l98_G lab=cold}
+C {devices/lab_pin.sym} 220 2750 0 0 {name=l98_S lab=k3m2}
+C {devices/lab_pin.sym} 220 2720 0 0 {name=l98_B lab=vss}
+T {sets MPhold on, beats MPh3b at 1.62 V} 270 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 2720 0 0 {name=MNk3d spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 640 2690 0 0 {name=l99_D lab=k3m2}
+C {devices/lab_pin.sym} 600 2720 0 1 {name=l99_G lab=r3b}
+C {devices/lab_pin.sym} 640 2750 0 0 {name=l99_S lab=vss}
+C {devices/lab_pin.sym} 640 2720 0 0 {name=l99_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2720 0 0 {name=MNk5a spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1060 2690 0 0 {name=l100_D lab=gp5p}
+C {devices/lab_pin.sym} 1020 2720 0 1 {name=l100_G lab=cold}
+C {devices/lab_pin.sym} 1060 2750 0 0 {name=l100_S lab=k5m1}
+C {devices/lab_pin.sym} 1060 2720 0 0 {name=l100_B lab=vss}
+T {MNgp5 off between cold pulses} 1110 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2720 0 0 {name=MNk5b spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1480 2690 0 0 {name=l101_D lab=k5m1}
+C {devices/lab_pin.sym} 1440 2720 0 1 {name=l101_G lab=r5b}
+C {devices/lab_pin.sym} 1480 2750 0 0 {name=l101_S lab=vss}
+C {devices/lab_pin.sym} 1480 2720 0 0 {name=l101_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 2720 0 0 {name=MNk5c spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 1900 2690 0 0 {name=l102_D lab=vin}
+C {devices/lab_pin.sym} 1860 2720 0 1 {name=l102_G lab=cold}
+C {devices/lab_pin.sym} 1900 2750 0 0 {name=l102_S lab=k5m2}
+C {devices/lab_pin.sym} 1900 2720 0 0 {name=l102_B lab=vss}
+T {lifts gp5v0 to a threshold below vin, off above it} 1950 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 2720 0 0 {name=MNk5d spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
+C {devices/lab_pin.sym} 2320 2690 0 0 {name=l103_D lab=k5m2}
+C {devices/lab_pin.sym} 2280 2720 0 1 {name=l103_G lab=r5b}
+C {devices/lab_pin.sym} 2320 2750 0 0 {name=l103_S lab=gp5v0}
+C {devices/lab_pin.sym} 2320 2720 0 0 {name=l103_B lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2880 0 0 {name=MNk3e spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+C {devices/lab_pin.sym} 220 2850 0 0 {name=l104_D lab=vin}
+C {devices/lab_pin.sym} 180 2880 0 1 {name=l104_G lab=cold}
+C {devices/lab_pin.sym} 220 2910 0 0 {name=l104_S lab=k3m3}
+C {devices/lab_pin.sym} 220 2880 0 0 {name=l104_B lab=vss}
+T {MP3 off soon after a cold hand-off, MPhold finishes} 270 2830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 2880 0 0 {name=MNk3f spiceprefix=X model=nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1}
+C {devices/lab_pin.sym} 640 2850 0 0 {name=l105_D lab=k3m3}
+C {devices/lab_pin.sym} 600 2880 0 1 {name=l105_G lab=r3b}
+C {devices/lab_pin.sym} 640 2910 0 0 {name=l105_S lab=gp3v3}
+C {devices/lab_pin.sym} 640 2880 0 0 {name=l105_B lab=vss}
