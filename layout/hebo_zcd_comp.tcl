@@ -226,7 +226,18 @@ foreach {row spec devices} $rows {
   }
   set x_end [expr {$x - $device_gap + 0.5}]
   if {$x_end > $max_x} {set max_x $x_end}
-  dict set row_info $row [list $kind $bulk $dir $channel $height $x_end $placed]
+  dict set row_info $row [list $kind $bulk $dir $channel $height $x_end $placed $row_x0]
+}
+
+# Every row ends at the trunks. Tracks run from a row's devices to the
+# trunks, so a short row drawn from the left edge carried its second- and
+# third-stage nets over tens of um of empty channel.
+dict for {row info} $row_info {
+  lassign $info kind bulk dir channel height x_end placed x_start
+  set shift [expr {$max_x - $x_end}]
+  set moved {}
+  foreach device $placed {lappend moved [lreplace $device 0 0 [expr {[lindex $device 0] + $shift}]]}
+  dict set row_info $row [list $kind $bulk $dir $channel $height $max_x $moved [expr {$x_start + $shift}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -315,7 +326,7 @@ proc track_y {channel net} {
 # ------------------------------------------------------------------------------
 
 dict for {row info} $row_info {
-  lassign $info kind bulk dir channel height x_end placed
+  lassign $info kind bulk dir channel height x_end placed x_start
   set y0 $row_y($row)
   foreach device $placed {
     lassign $device x w l nf drain gate source dx dy
@@ -339,12 +350,12 @@ dict for {row info} $row_info {
   }
 
   set ty $tap_y($row)
-  tap [expr {$kind eq "p" ? "n" : "p"}] $row_x0 [expr {$ty - 0.3}] $x_end [expr {$ty + 0.3}]
-  lappend terminals [list $bulk [expr {$row_x0 + 0.5}] $ty y $channel]
+  tap [expr {$kind eq "p" ? "n" : "p"}] $x_start [expr {$ty - 0.3}] $x_end [expr {$ty + 0.3}]
+  lappend terminals [list $bulk [expr {$x_start + 0.5}] $ty y $channel]
   if {$kind eq "p"} {
     set wy1 [expr {min($ty - 0.3, $y0) - 0.5}]
     set wy2 [expr {max($ty + 0.3, $y0 + $height) + 0.5}]
-    rect nwell [expr {$row_x0 - 0.5}] $wy1 [expr {$x_end + 0.5}] $wy2
+    rect nwell [expr {$x_start - 0.5}] $wy1 [expr {$x_end + 0.5}] $wy2
   }
 }
 
@@ -359,6 +370,13 @@ foreach net [concat $pins $nets(c0) $nets(c1) $nets(c1m) $nets(c2) $nets(c2l)] {
   if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
 }
 set trunk_nets [shield_first $trunk_nets]
+
+# second- and third-stage trunks nearest the rows
+set fast {ds tail2 dr tail3 dm e f fb}
+set trunk_nets [concat [lrange $trunk_nets 0 3] $fast [lmap net [lrange $trunk_nets 4 end] {
+  if {$net in $fast} continue
+  set net
+}]]
 puts "trunks $trunk_nets"
 
 # The high-gain node e keeps two empty pitches to each side: beside fb and f
