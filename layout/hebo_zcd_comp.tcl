@@ -24,7 +24,7 @@ set rows {
     {2    4   1 idac  ib    vhe}
     {2    4   1 idac  ib    vhe}
     {10   4   4 tail2 ib    vhe}
-    {10   4   8 tail3 ib    vhe}
+    {10   2   8 tail3 ib    vhe}
     {10   4   2 f     ib    vhe}
   }
   pairs  {p vh   down c1} {

@@ -222,12 +222,12 @@ C {devices/lab_pin.sym} 180 960 0 1 {name=l36_G lab=dr}
 C {devices/lab_pin.sym} 220 990 0 0 {name=l36_S lab=vss}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l36_B lab=vss}
 T {matched to MDS} 270 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 960 0 0 {name=MT3 spiceprefix=X model=pfet_g5v0d10v5 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 960 0 0 {name=MT3 spiceprefix=X model=pfet_g5v0d10v5 L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1}
 C {devices/lab_pin.sym} 640 990 0 0 {name=l37_D lab=tail3}
 C {devices/lab_pin.sym} 600 960 0 1 {name=l37_G lab=ib}
 C {devices/lab_pin.sym} 640 930 0 0 {name=l37_S lab=vhe}
 C {devices/lab_pin.sym} 640 960 0 0 {name=l37_B lab=vh}
-T {40 uA, sets the slew of the high-gain node and its 30 fF of drawn wiring} 690 910 0 0 0.2 0.2 {}
+T {about 80 uA at half the length of MR, sets the slew of the high-gain node e, short row} 690 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 960 0 0 {name=MCS spiceprefix=X model=pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1}
 C {devices/lab_pin.sym} 1060 990 0 0 {name=l38_D lab=dm}
 C {devices/lab_pin.sym} 1020 960 0 1 {name=l38_G lab=ds}
