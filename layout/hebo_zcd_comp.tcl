@@ -89,6 +89,7 @@ set rows {
     {0.5  4   1 -     -     -}
     {2    1   1 dm    dm    vss}
     {2    1   1 e     dm    vss}
+    {2    0.5 1 f     e     vss}
   }
   logic  {n vss  up   c2l} {
     {1    0.5 1 onb   zen   vss}
@@ -113,7 +114,6 @@ set rows {
     {2    0.5 1 cmp   fb    vss}
     {1    0.5 1 f     onb   vss}
     {1    0.5 1 fb    f     vss}
-    {2    0.5 1 f     e     vss}
   }
 }
 
@@ -273,6 +273,10 @@ proc shield_first {list} {
 }
 
 foreach channel {c0 c1 c1m c2 c2l} {set nets($channel) [shield_first [channel_nets $channel]]}
+
+# f falls by the full supply as e rises, so its track under the loads row
+# sits after the shielded group, away from e
+set nets(c2) [linsert [lsearch -all -inline -not -exact $nets(c2) f] 4 f]
 set nets(cp) $pins
 
 # logic row and its channels
