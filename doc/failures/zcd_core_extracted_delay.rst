@@ -132,10 +132,12 @@ Checks on commit 5ac20b2, with 05dba40 run the same way for comparison:
   at ff, and the hysteresis was 12.9 to 17.1 mV at ff (13.5 to 18.8 mV).
 - regulation at tt, 1 mA on each output: turn-off currents -6.91 to
   -7.20 mA (3.3 V) and -10.45 to -11.65 mA (5.0 V), no timeouts.
-- quiescent at tt: not measured. The trim search of the kit-cell trim
-  logic in that bench ended 10 clocks late (cal from 20.0 to 46.0 us, ready
-  at 46.0 us against 36.0 us in the regulation bench), so cal was still
-  high at the start of the window and the measurement stopped. On 05dba40
-  the same bench gave 7.00 uA with ready at 36.0 us. The bench's own
-  comment records the same failure of its counter flip-flops with longer
-  steps.
+- quiescent at tt: the bench as written gave no figure. The trim search
+  of the kit-cell trim logic in that bench ended 10 clocks late (cal from
+  20.0 to 46.0 us, against ready at 36.0 us in the regulation bench), so
+  cal was still high at the start of the window and the measurement
+  stopped. The bench's own comment records the same failure of its
+  counter flip-flops with longer steps. The same deck run by hand with a
+  10 ns step limit in place of 20 ns ended the search at 36.0 us and gave
+  7.00 uA, as 05dba40 gives with the bench unchanged (7.00 uA). The step
+  limit of the bench was left as it is.
