@@ -35,9 +35,11 @@ Vpd        pd_s     0        pwl(0 {vdd} 2u {vdd} 2.002u 0)
 * The trim logic is kit cells here. With 100 ns steps, flip-flops of its
 * counter changed state on a step just after a clock breakpoint with no
 * clock edge, so the search ran short or long and left cal high with the
-* ZCD comparators biased (154 uA). At 20 ns the search ends as the RTL does.
+* ZCD comparators biased (154 uA). At 20 ns the search still ended ten
+* clocks late once the drawn comparator's third stage was sped up, so the
+* longest step is 10 ns.
 .option rshunt=1e12 method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
-.tran 5n 60u 0 20n
+.tran 5n 60u 0 10n
 
 .control
 set num_threads=1

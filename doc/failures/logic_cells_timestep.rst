@@ -39,3 +39,13 @@ ready high) before the window. Four variants were run by hand at tt
 With 20 ns and 10 ns steps, cal rose at 20.002 us and ready at 36.009 us
 in all four, matching Icarus. Trapezoidal integration with 100 ns steps
 gave cal at 4.5 us and at 31.5 us.
+
+Second recurrence
+-----------------
+Once the drawn comparator's third stage was sped up (commit 5ac20b2), the
+quiescent testbench at tt with 20 ns steps ended the search ten clocks late
+(ready at 46 us in place of 36 us) and gave no figure, because its window
+opens only after the search has ended. The longest step is now 10 ns. The
+testbench then gave cal at 20.002 us, ready at 36.009 us and 7.00 uA at tt
+(signoff sim quiescent on the merge of that commit with the driver's cold
+holders, 249 CPU-seconds).
