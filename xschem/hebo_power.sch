@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hebo_power.sch  power switches, well selector, output snubbers} 0 -260 0 0 0.6 0.6 {}
+T {hebo_power.sch  power switches and vmax3 well selector} 0 -260 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=sw}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=pgnd}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vss}
@@ -71,19 +71,3 @@ C {devices/lab_pin.sym} 1480 130 0 0 {name=l9_E lab=sw}
 C {devices/lab_pin.sym} 1440 160 0 1 {name=l9_B lab=vmax3}
 C {devices/lab_pin.sym} 1480 190 0 0 {name=l9_C lab=vss}
 T {MP3 drain in its well, 638 um2 as 55 units} 1530 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 320 0 0 {name=RS5 spiceprefix=X model=res_generic_po W=20 L=4 mult=1}
-C {devices/lab_pin.sym} 200 290 0 0 {name=l10_P lab=out5v0}
-C {devices/lab_pin.sym} 200 350 0 0 {name=l10_M lab=sn5}
-T {10 ohm, near sqrt(1 nH / 8 pF) of the out5v0 pin} 270 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 320 0 0 {name=CS5 spiceprefix=X model=cap_mim_m3_1 W=50 L=50 MF=8}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l11_c0 lab=sn5}
-C {devices/lab_pin.sym} 620 350 0 0 {name=l11_c1 lab=pgnd}
-T {40 pF, five times the die capacitance on out5v0} 690 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1040 320 0 0 {name=RS3 spiceprefix=X model=res_generic_po W=20 L=4 mult=1}
-C {devices/lab_pin.sym} 1040 290 0 0 {name=l12_P lab=out3v3}
-C {devices/lab_pin.sym} 1040 350 0 0 {name=l12_M lab=sn3}
-T {10 ohm, as RS5} 1110 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 320 0 0 {name=CS3 spiceprefix=X model=cap_mim_m3_1 W=50 L=50 MF=8}
-C {devices/lab_pin.sym} 1460 290 0 0 {name=l13_c0 lab=sn3}
-C {devices/lab_pin.sym} 1460 350 0 0 {name=l13_c1 lab=pgnd}
-T {40 pF, as CS5} 1530 270 0 0 0.2 0.2 {}
