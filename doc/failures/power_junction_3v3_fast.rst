@@ -73,8 +73,9 @@ The same fast_hot_low deck with a 0.1 ns maximum step gave 2.87 ns, of
 which 0.31 ns was forward current, so the ringing of the pins is physical
 in this testbench and the alternation adds to it. The same split of hand
 runs of the decks of 05dba40 at the locked corners gave 0.98 ns counted
-and 0.23 ns of forward current at tt, and 1.00 and 0.32 ns at ff. The
-5.0 V pulse counted 0.99 to 1.04 ns with 0.22 to 0.34 ns of forward
+and 0.23 ns of forward current at tt, 0.97 and 0 ns at ss (the forward
+substrate current peaked at 0.60 mA) and 1.00 and 0.32 ns at ff. The
+5.0 V pulse counted 0.89 to 1.04 ns with 0.14 to 0.34 ns of forward
 current in every run examined.
 
 Fix
@@ -145,7 +146,7 @@ which no filter protects. With that hazard and the one of the quiescent
 bench, any change to the power stage moves the steps of the other benches
 and can leave a row without a figure.
 
-The forward conduction of the 3.3 V pulse is 0.23 to 0.33 ns at every
+The forward conduction of the 3.3 V pulse is at most 0.33 ns at every
 corner examined, well within 1.5 ns. The testbench would count it alone
 if it subtracted each PNP's cqbc from its collector current before the
 1 mA test. That is a change of the measurement, which was not made here.
