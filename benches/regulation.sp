@@ -51,7 +51,11 @@ Vvdd       vddref   0        {vdd}
 .save v(bvin) i(viin) v(o3) v(o5) i(vio3) i(vio5) i(v.xboard.vinductor)
 + v(xboard.xdut.gp3v3) v(xboard.xdut.vmax3) v(xboard.xdut.gp5v0)
 + v(xboard.xdut.sag3v3) v(xboard.xdut.sag5v0) v(ready) v(xboard.out5v0) v(vddref) i(l.xboard.xinductor.lmain)
-+ v(xboard.xdut.lson) v(xboard.xdut.xctrl.act) v(xboard.xdut.cal) v(xboard.sw)
++ v(xboard.xdut.lson) v(xboard.xdut.xctrl.act) v(xboard.xdut.cal) v(xboard.sw) v(xboard.out3v3)
++ @q.xboard.xdut.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xboard.xdut.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
++ @q.xboard.xdut.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
++ @q.xboard.xdut.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
 * The shunt to ground (5 pA a node at 5 V) gives the floating nodes of the
 * powered-down blocks a defined operating point. The tolerances and KLU are
 * the measured settings of the whole-circuit transient. xmu 0.4 damps the
@@ -87,10 +91,19 @@ let act = v(xboard.xdut.xctrl.act)
 let cal = v(xboard.xdut.cal)
 let sw = v(xboard.sw)
 let ilm = i(l.xboard.xinductor.lmain)
+let vd3 = v(xboard.out3v3)
+
+* Forward current of the drain junctions, the collector current less the
+* well's charge current, which the kit's model also sends to the collector
+let ic5 = @q.xboard.xdut.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let ic3 = @q.xboard.xdut.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let cq5 = @q.xboard.xdut.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
+let cq3 = @q.xboard.xdut.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
+let ifwd = -(ic5 - cq5 + ic3 - cq3)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulation.txt vin iin vo3 vo5 io3 io5 il gp3 vmax3 gp5 vh sag3 sag5 ready vdd lson act cal sw ilm
+wrdata regulation.txt vin iin vo3 vo5 io3 io5 il gp3 vmax3 gp5 vh sag3 sag5 ready vdd lson act cal sw ilm vd3 ifwd
 rusage time
 .endc
 .end

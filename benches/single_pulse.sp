@@ -72,6 +72,7 @@ save v(sw) v(vmax3) v(gn) v(gp5v0) v(gp3v3) v(out5v0) v(out3v3) v(off5v0) v(off3
 save i(vinductor) i(l.xinductor.lmain) i(vo3) v(lson) v(rel5v0) v(rel3v3) v(ipk)
 save @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
 save @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+save @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
 tran 20p 3u 0 0.5n
 rusage time > cpu_single_pulse.txt
 
@@ -83,13 +84,18 @@ let ic5 = @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let ib5 = @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
 let ic3 = @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let ib3 = @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let cq5 = @q.xpower.xq5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
+let cq3 = @q.xpower.xq3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
 let ie5 = -(ic5 + ib5)
 let ie3 = -(ic3 + ib3)
 let isub = -(ic5 + ic3)
-* Conduction is read on the collector (substrate) current, which carries the
-* forward current without the junction's charge current. At ff that charge
-* current rang by about 1 mA on alternate 0.5 ns steps once MP3 was on.
-let junction_on = isub gt 1m
+* The kit's model puts the well capacitance between base and collector, so
+* the collector current also carries the well's charge current: up to 13 mA
+* while the outputs ring after MP3 takes over, and about 1 mA of alternating
+* sign on every step after that. Conduction is read on the collector current
+* less that charge current.
+let iforward = -(ic5 - cq5 + ic3 - cq3)
+let junction_on = iforward gt 1m
 let il = i(vinductor)
 let ilm = i(l.xinductor.lmain)
 let swwell = v(sw) - v(vmax3)

@@ -38,7 +38,7 @@ def cpu_seconds(log_path):
 
 REGULATION_COLUMNS = ["vin", "iin", "vo3", "vo5", "io3", "io5", "il",
                       "gp3", "vmax3", "gp5", "vh", "sag3", "sag5", "ready", "vdd",
-                      "lson", "act", "cal", "ilm"]
+                      "lson", "act", "cal", "sw", "ilm", "vd3", "ifwd"]
 
 
 def burst_starts(time, sag, rail):
@@ -133,6 +133,17 @@ def charge_figures(data, rail, begin):
     peaks = pulses.peaks(time, data["ilm"], starts, ends)
     figures["ipk_min_ma"] = 1e3 * float(peaks.min())
     figures["ipk_max_ma"] = 1e3 * float(peaks.max())
+
+    # sw over the chosen output and junction time, worst release of each kind
+    windows = pulses.releases(starts, ends)
+    over, junction = pulses.release_figures(
+        time, windows, data["sw"], {"3v3": data["vd3"], "5v0": data["vh"]},
+        {"3v3": data["gp3"], "5v0": data["gp5"]}, data["ifwd"])
+    for label, values in over.items():
+        if values.size:
+            figures[f"sw_over_{label}_max_v"] = float(values.max())
+    figures["junction_max_ns"] = 1e9 * float(junction.max())
+    figures["junction_over_1p5ns"] = int(np.count_nonzero(junction > 1.5e-9))
     return figures
 
 

@@ -140,3 +140,5 @@ def test_sequence_and_charges(figures):
     assert values["spurious_charges"] == 0
     assert values["repeated_charges"] == 0
     assert values["ipk_max_ma"] == pytest.approx(100.0, rel=0.01)
+    assert values["junction_max_ns"] == 0.0
+    assert values["sw_over_5v0_max_v"] == pytest.approx(-4.9)
