@@ -34,10 +34,12 @@ The table below lists the findings of the first review.
      - A half-step DAC unit is switched in while cal is high, so the search
        rounds. Step 3.5-4.5 mV, range at least +-26 mV.
      - Rows zcd_trip_3v3 and zcd_trip_5v0 (bench zcd_trim, 10 samples at
-       tt, ss, ff). With the drawn core extracted they miss at ff by up to
-       0.3 mV, as the step grows to about 5 mV there and the rounding leans
-       to the negative side (doc/failures/zcd_trim_rounding_ff.rst; open in
-       signoff/pending). Row logic_bench (bench trim_logic) runs the
+       tt, ss, ff). The step grows to about 5 mV at ff and the rounding
+       leans to the negative side. With the drawn core extracted the rows
+       missed at ff by up to 0.3 mV until the comparator's stage wiring was
+       shortened. Since then the 10 ff samples lie within -2.99 to +2.77 mV
+       (zcd_trim by hand on commit 5ac20b2), on new mismatch draws and with
+       the rounding unchanged (doc/failures/zcd_trim_rounding_ff.rst). Row logic_bench (bench trim_logic) runs the
        search against a detector model at offsets a quarter step either
        side of every code boundary, with steps of 3.5 and 4.5 mV, and
        checks each code against the rounded one.
@@ -101,9 +103,10 @@ The table below lists the findings of the first review.
      - Bench zcd_delay (make crossings, with the budgets as rows of the
        crossing configuration); rows turnoff_current_3v3 and
        turnoff_current_5v0. The drawn core, extracted, misses the budget
-       (19.8 to 25.9 ns in make crossings on commit 553501c,
-       doc/failures/zcd_core_extracted_delay.rst) while the turn-off rows
-       hold; listed as hebo_crossings:spec:zcd_delay_5v0 and _3v3 in
+       (19.8 to 25.9 ns in make crossings on commit 553501c, 13.9 to
+       17.0 ns in zcd_delay by hand on commit 5ac20b2 at slow_cold and
+       fast_hot_low, doc/failures/zcd_core_extracted_delay.rst) while the
+       turn-off rows hold; listed as hebo_crossings:spec:zcd_delay_5v0 and _3v3 in
        signoff/pending.
    * - 8
      - One 1 us release timeout lets a missed 5.0 V detection pull 2.4 % of
@@ -343,16 +346,16 @@ They are worked through on transistors where the part exists.
        hebo_ctrl hands each such release to out5v0 after about 30 ns, and every
        cold pulse holds the next charge about 3 us, until the current left
        in the inductor has decayed through MP5's junction.
-     - Bench coldstart_pulses by hand on commit 553501c (out5v0 at
+     - Bench coldstart_pulses by hand on commit ee38406 (out5v0 at
        vin - 0.6 V, out3v3 at 0 V, 1 mA loads). MN's gate reaches vin and
-       every cold 3.3 V release is handed to out5v0. The highest current
-       is 103.7 mA at tt and 95.3 mA at ss, but 140.0 mA at ff, because
-       with out5v0 low MP3's gate is not held off: before the first charge
-       the inductor already carries 17 mA at ss and 123 mA at ff from vin
-       into the discharged out3v3 (doc/failures/driver_cold_gate_drift.rst).
-       Open, listed in signoff/pending. On commit 89879ef, from out3v3 at
-       1.0 V and with a 100 ns hand-off, the highest currents were 99.3,
-       85.6 and 113.7 mA.
+       every cold 3.3 V release is handed to out5v0. The highest current is
+       92.7 mA at tt, 85.7 mA at ss and 106.1 mA at ff, against 120 mA, and
+       every charge starts below 0.8 mA. On commit 553501c it was 140.0 mA
+       at ff, because MNup pulled MP3's gate down to the discharged out3v3
+       and 123 mA flowed from vin into out3v3 before the first charge. A
+       series PMOS now cuts MNup while out3v3 is below vin, and holders
+       from vin keep MP3 and MP5 off between cold pulses
+       (doc/failures/driver_cold_gate_drift.rst).
    * - 29
      - A signed sum of supply currents in power-down lets high-side leakage
        that leaves the held outputs and returns into vin cancel against the

@@ -149,4 +149,15 @@ and can leave a row without a figure.
 The forward conduction of the 3.3 V pulse is at most 0.33 ns at every
 corner examined, well within 1.5 ns. The testbench would count it alone
 if it subtracted each PNP's cqbc from its collector current before the
-1 mA test. That is a change of the measurement, which was not made here.
+1 mA test.
+
+The testbench's comment said that the collector current carries the
+forward current without the junction's charge current, which the kit's
+model does not bear out, so the testbench measured something other than
+conduction. It now saves each PNP's cqbc and counts the collector current
+less cqbc above 1 mA (commit 324c0b1). The substrate charge a pulse is
+still read on the whole collector current. With that, single_pulse (signoff
+sim, schematic, core extracted) gives 0.24 / 0.25 ns at tt, 0.35 / 0.33 ns
+at ff, 0.32 / 0.33 ns at fast_hot_low and 0.35 / 0.34 ns at ff with the
+inductance at 0.8 (5.0 V / 3.3 V pulse). The regulation testbench counts
+the same forward current in every release.

@@ -51,3 +51,12 @@ The row stays open at ff. Two ways remain: give the search a second clock
 of settling per bit (the trim logic's schedule and every testbench timed
 from ready would change with it), or raise the comparator's gain before the
 output stage so that a rising edge near the threshold completes in 1 us.
+
+Once the comparator's stage wiring was shortened and its third-stage tail
+doubled for the detector delay (commit 5ac20b2, see the note on the
+extracted delay), zcd_trim at ff with its 10 fixed-seed samples (signoff
+sim by hand, core extracted) put every trip inside +-3 mV: -2.63 to
++2.17 mV for the 5.0 V detector and -2.99 to +2.77 mV for the 3.3 V one.
+The layout change renumbered devices, so these are new mismatch draws, and
+the rounding toward the negative side is not removed. The worst sample
+lies 0.01 mV inside the limit.
