@@ -11,8 +11,8 @@ shortest testbench of each block at corners that the specification's ranges
 allow but the lock does not pair, and the single-pulse testbench with the
 inductor and the output capacitors 20 % away from their values. Every figure
 in sections 2 and 3 is from the schematic, on the circuit of commit
-7283062. Section 4 gives the run on commit 553501c with the drawn core
-extracted.
+7283062. Section 5 gives the run on commit 553501c with the drawn core
+extracted, and section 6 the run on commit 324c0b1.
 
 `make crossings` runs them one at a time through `signoff sim` with the
 configuration crossings/hebo_crossings.toml. It includes the locked limits,
@@ -492,7 +492,7 @@ The following were not run at the crossings:
   inside the whole circuit,
 - the passive factors at the added corners, which run at ss and ff only.
 
-4. Run with the drawn core
+5. Run with the drawn core
 ==========================
 
 `make -j2 crossings` was run again on the circuit of commit 553501c, with
@@ -533,3 +533,57 @@ the low supply or a short inductance. At the locked ff corner it is
 counted (section 3.1), and the measurement now reads the substrate
 current instead, yet these misses remain. Their waveforms have not been
 examined. All three stand in signoff/pending.
+
+6. Run with the faster detector and the forward junction current
+================================================================
+
+The crossings were run again on commit 324c0b1: the drawn core with its
+comparator's stage wiring shortened and its third-stage tail doubled, the
+driver's cold-start holders, and the single-pulse testbench counting the
+junction's forward current (collector current less the well's charge
+current, design failure note "Junction time of the 3.3 V pulse at the fast
+corners"). The 29 runs of `make crossings` were started five at a time
+with the same `signoff sim` commands and collected by crossings/summary.py.
+Every run ran to its end, and every row was met except the detector delays.
+The table below lists the detector delays and the worst junction times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - slow_cold_high
+     - fast_hot_low
+     - Passives at ss / ff
+   * - Detector delay, 5.0 V (8 ns budget)
+     - 14.46 ns
+     - 13.76 ns
+     - 13.94 ns
+     -
+   * - Detector delay, 3.3 V (12 ns budget)
+     - 16.99 ns
+     - 16.67 ns
+     - 16.12 ns
+     -
+   * - Junction time, 5.0 / 3.3 V pulse (1.5 ns)
+     - 0.14 / 0 ns
+     - 0.16 / 0 ns
+     - 0.32 / 0.33 ns
+     - at most 0.16 / 0.05 ns and 0.36 / 0.36 ns
+   * - Turn-off current, 5.0 / 3.3 V pulse
+     - -8.8 / -4.4 mA
+     - -7.8 / -3.7 mA
+     - -8.2 / -4.5 mA
+     - -9.8 to -8.0 / -5.0 to -3.9 mA and -7.6 to -6.2 / -3.9 to -2.9 mA
+   * - Peak current
+     - 98.9 mA
+     - 100.0 mA
+     - 106.6 mA
+     - at most 101.2 mA and 111.2 mA
+
+The trim search ended at the mid code or one above it, with trips of -1.65
+to +0.54 mV, and the output comparators' hysteresis lay between 3.69 and
+4.59 mV. The detector delays still miss the design plan's budgets and stand
+in signoff/pending. The turn-off currents that those budgets protect are
+met at every corner.
+

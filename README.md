@@ -145,7 +145,7 @@ doc/zcd_core_layout.png). signoff/hebo_zcd.toml checks it (DRC, LVS,
 extraction, its trip row, and a planted missing DAC unit that LVS must
 catch), and every bench of signoff/hebo.toml simulates it extracted with
 its capacitances. The comparator's second and third stages sit next to
-their trunks and run on 20 and 40 uA, because the drawn wiring of those
+their trunks and run on 20 and about 80 uA, because the drawn wiring of those
 nodes had tripled the detector's delay (zcd_delay bench by hand, extracted
 core, doc/failures).
 

@@ -201,23 +201,26 @@ extracted, a stand-in for the trim logic that raises ready 5 us after pd
 falls, 1 mA loads, out5v0 at vin - 0.6 V and out3v3 at 0 V) shows the
 first pulses at each corner. The table gives its figures.
 
-| Figure (commit 553501c) | tt | ss | ff |
+| Figure (commit ee38406) | tt | ss | ff |
 |---|---|---|---|
 | Pulses in the run / 3.3 V releases handed to out5v0 | 5 / 5 | 5 / 4 | 6 / 6 |
-| Inductor current when the first charge starts | 81.5 mA | 17.4 mA | 122.9 mA |
-| Highest inductor current (120 mA allowed) | 103.7 mA | 95.3 mA | 140.0 mA |
-| Highest current at a later charge start | 15.5 mA | 0.1 mA | 87.1 mA |
-| out5v0 from / to | 1.20 / 1.26 V | 1.02 / 1.13 V | 1.38 / 1.46 V |
-| out3v3 from / to | 0.25 / 0.38 V | 0.09 / 0.19 V | 0.38 / 0.64 V |
+| Inductor current when the first charge starts | 0.07 mA | 0.03 mA | 0.78 mA |
+| Highest inductor current (120 mA allowed) | 92.7 mA | 85.7 mA | 106.1 mA |
+| Highest current at a later charge start | 0.05 mA | 0.11 mA | 0.51 mA |
+| out5v0 from / to | 1.20 / 1.28 V | 1.02 / 1.04 V | 1.38 / 1.49 V |
+| out3v3 from / to | 0.00 / 0.008 V | 0.00 / 0.0003 V | 0.00 / 0.011 V |
 
-At ss the fifth pulse's 3.3 V release was cut by the end of the run. The
-current that flows before the first charge is not the cold-start path's.
+At ss the fifth pulse's 3.3 V release was cut by the end of the run.
 With out5v0 a junction below vin the out5v0 domain of the driver holds no
-state, MP3's gate is not held off, and current flows from vin through the
-inductor and MP3 into the discharged out3v3 (out3v3 had risen to 0.25 V at
-tt by the first charge). At ff that current plus the first charge reaches
-140 mA. The same lack of hold lets the high-side gates drift on between
-cold pulses at ss. This is open (section 11).
+state, so the driver keeps MP3 and MP5 off from vin while cold is high. A
+series PMOS cuts MP3's turn-off device while out3v3 is below vin, because
+that device would otherwise pull MP3's gate down to the discharged out3v3,
+and holders from vin keep both gates high between cold pulses. Before them
+(commit 553501c) 123 mA flowed from vin into out3v3 ahead of the first
+charge at ff and the first pulse peaked at 140.0 mA. At ss the cold
+releases now pass through the drain junctions alone. The detector of out3v3
+below vin draws no current in regulation (quiescent bench by hand at tt on commit ee38406,
+7.0047 uA against 7.0046 uA before).
 
 The model carries the same path (section 8). It shows the path to be safe
 but slow. In the CI run of commit 80ea28c, 10 ms after pd falls with 1 mA
@@ -321,12 +324,14 @@ layout with its capacitances.
 ![Drawn detector core](zcd_core_layout.png)
 
 Extraction slowed the comparators, as the wiring of their second and third
-stages added capacitance. With those stages moved next to their trunks and
-their tails at 20 and 40 uA, the extracted detectors' delays (zcd_delay
-bench by hand on commit d25fff0) are 19.6 ns (5.0 V) and 23.2 ns (3.3 V)
-at ff and 21.5 and 25.9 ns at ss. That misses the design plan's budget of
-8 and 12 ns, but the turn-off currents that the budget protects are met at
-every corner (section 4).
+stages added capacitance. The device rows now end at the trunks of those
+stages, the second-stage tail is 20 uA and the third-stage tail about 80 uA.
+The extracted detectors' delays (zcd_delay bench by hand on commit 5ac20b2)
+are then 14.5 ns (5.0 V) and 17.0 ns (3.3 V) at slow_cold and 13.9 and
+16.1 ns at fast_hot_low, against 21.5 and 25.9 ns at slow_cold on commit
+553501c. That still
+misses the design plan's budget of 8 and 12 ns, but the turn-off currents
+that the budget protects are met at every corner (section 4).
 
 ## 10. Trim logic
 
