@@ -102,6 +102,7 @@ def regulation(path):
     figures["window_us"] = 1e6 * (part["time"][-1] - part["time"][0])
     figures.update(sequence(data, rail))
     figures.update(charge_figures(data, rail, begin))
+    figures.update(release_figures(data, rail, begin))
     return figures, ioff
 
 
@@ -133,12 +134,19 @@ def charge_figures(data, rail, begin):
     peaks = pulses.peaks(time, data["ilm"], starts, ends)
     figures["ipk_min_ma"] = 1e3 * float(peaks.min())
     figures["ipk_max_ma"] = 1e3 * float(peaks.max())
+    return figures
 
-    # sw over the chosen output and junction time, worst release of each kind
-    windows = pulses.releases(starts, ends)
+
+def release_figures(data, rail, begin):
+    """sw over the chosen output and junction time, worst release of each kind."""
+    time = data["time"]
+    starts, ends = pulses.charges(time, data["lson"], rail)
+    after = starts > begin
+    windows = pulses.releases(starts[after], ends[after])
     over, junction = pulses.release_figures(
         time, windows, data["sw"], {"3v3": data["vd3"], "5v0": data["vh"]},
         {"3v3": data["gp3"], "5v0": data["gp5"]}, data["ifwd"])
+    figures = {}
     for label, values in over.items():
         if values.size:
             figures[f"sw_over_{label}_max_v"] = float(values.max())

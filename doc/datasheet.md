@@ -387,11 +387,9 @@ with its best figure, except the stretch row, which gates nothing.
 | zcd_trip_3v3 and zcd_trip_5v0 at ff | -3.28 mV (2 of 10 samples) and -3.03 mV (1 of 10) in the CI run; best -3.03 mV in 1 of 30 on commit f5eb5a6 | The trim step grows to about 5 mV at 85 C, and the search rounds toward the negative side because the comparator does not finish a rising edge near its threshold within the one clock it is given. Three attempts are recorded in the design failure note "Trim search rounds one way at ff with the drawn core". tt and ss are met. |
 | wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 27 to 39 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
 | coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
-| Cold-start bench at ff | 140.0 mA against 120 mA, first pulse | With out5v0 a junction below vin MP3's gate is not held off, so current flows into the discharged out3v3 before the first charge. The same lets the high-side gates drift on at ss. A holder that works from about 1 V on out5v0 is not built. |
-| Detector delay budget of the design plan | 19.8 to 21.5 ns (5.0 V) and 23.3 to 25.9 ns (3.3 V) against 8 and 12 ns, at the crossing corners | The extracted core's wiring slows the comparator. The turn-off rows that the budget protects are met at every corner. |
-| Junction time of the 3.3 V pulse at the crossings | 2.67 ns at ff with 1.62 V, up to 10.5 ns at ff with the inductance 20 % low, against 1.5 ns | Not traced. It is 1.0 ns at the locked ff corner. |
+| Detector delay budget of the design plan | 13.8 to 14.5 ns (5.0 V) and 16.1 to 17.0 ns (3.3 V) against 8 and 12 ns, at the crossing corners (make crossings on commit 324c0b1) | The extracted core's stage wiring slows the comparator. Seven attempts are recorded in the design failure note "Drawn ZCD core three times slower than its schematic", and without any stage wiring the comparator gives 5.8 ns. The turn-off rows that the budget protects are met at every corner. |
 
-The crossing results are in doc/crossings.rst (section 4). Each
+The crossing results are in doc/crossings.rst (section 6). Each
 regulation run is meant to stay under 8 CPU-minutes, and in the CI run the
 six mixed-load runs took 352 to 547 CPU-seconds, two of them over.
 
