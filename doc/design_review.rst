@@ -186,10 +186,16 @@ signoff sim.
        by the end of the charge, takes the place of the gate-low signal.
        The release NANDs take a fast copy of the level-shifted lson.
      - Bench single_pulse prints the junction conduction time and the peak
-       of sw over the chosen output. On the final driver the junction
-       conducts for 0.92 / 0.96 ns at tt, 0.97 / 0.90 ns at ss and 0.79 /
-       1.43 ns at ff (5.0 V / 3.3 V pulse), against 1.5 ns, with sw 0.87 to
-       0.95 V above out5v0.
+       of sw over the chosen output, and the regulation bench prints both
+       for its worst release. The junction time counts the forward current,
+       the collector current less the well's charge current, which the
+       kit's model also sends to the collector and which the first count
+       took for conduction (doc/failures/power_junction_3v3_fast.rst). On
+       commit 324c0b1 the junction conducts for 0.24 / 0.25 ns at tt,
+       0.14 / 0 ns at ss and 0.35 / 0.33 ns at ff (5.0 V / 3.3 V pulse,
+       single_pulse by hand and in make crossings), against 1.5 ns, with sw
+       0.85 to 0.95 V above out5v0. The regulation run at tt with 1 mA
+       loads gave 0.26 ns at most over its releases.
    * - 17
      - The whole-circuit board had no junction PNP, and the single-pulse
        bench counted the drain junction twice.
@@ -259,17 +265,19 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The CI run of commit 80ea28c took 138
-       CPU-minutes and 34 min 16 s on 8 cores, under the 150 CPU-minutes
-       allowed. It holds the model bench at three corners, with one
-       transistor regulation run at tt, and the planted MP3 well fault,
-       whose rerun of the model bench took 828 s of the faults check. Each
-       regulation run took 237 to 547 CPU-seconds, and the six runs with
-       one output at 100 uA and the other at 1 mA took 352 to 547 s, over
-       the 8 CPU-minutes aimed at in two cases, as their window must hold
-       the light output's whole burst (130 us) while the heavy one pulses
-       14 to 20 times. The wake-up run stops after 10,000 time points in
-       CI.
+     - cpu_s of every bench. The CI run of commit 07b49eb took 128
+       CPU-minutes and 38 min 32 s on 8 cores, under the 150 CPU-minutes
+       allowed, with three hand wake-up runs beside it on the same machine.
+       It holds the model bench at three corners, with one transistor
+       regulation run at tt, and the planted MP3 well fault, whose rerun of
+       the model bench took 895 s of the faults check. Each regulation run
+       took 311 to 669 CPU-seconds, and the six runs with one output at
+       100 uA and the other at 1 mA took 427 to 669 s, over the 8
+       CPU-minutes aimed at in four cases, as their window must hold the
+       light output's whole burst (130 us) while the heavy one pulses 14 to
+       20 times. The same tt run with 1 mA loads took 204 s alone by hand
+       and 311 s in CI, so the load of the machine adds to these figures.
+       The wake-up run stops after 10,000 time points in CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

@@ -29,8 +29,8 @@ successive-approximation trim of both detectors before switching starts.
 ## 1. Results
 
 The figures below come from a run of `bash .ci/run` on a clean clone of
-commit 80ea28c, with the shared material beside it and an empty HOME. It
-took 34 min 16 s on 8 cores and 138 CPU-minutes (user and system time of
+commit 07b49eb, with the shared material beside it and an empty HOME. It
+took 38 min 32 s on 8 cores and 128 CPU-minutes (user and system time of
 every process), and it ended in
 `SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. The ZCD core is
 the drawn layout, extracted with its capacitances, in every bench. The
@@ -42,53 +42,56 @@ The table gives each row at each corner it runs.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.67 % | 0.59 % | 0.56 % |
+| Output error, 1 mA / 1 mA (function_typical, vout_regulation) | 3 % | 0.68 % | 0.60 % | 0.56 % |
 | Output error, 100 uA / 100 uA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.59 % |
 | Output error, 1 mA / 100 uA (vout_regulation) | 3 % | 0.68 % | 0.62 % | 0.57 % |
 | Output error, 100 uA / 1 mA (vout_regulation) | 3 % | 0.51 % | 0.47 % | 0.62 % |
-| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.4 % | 88.7 % |
-| Turn-off current 3.3 V, all four load points | +-20 mA | -8.6 to -7.6 mA | -10.9 to -9.4 mA | -7.1 to -6.6 mA |
-| Turn-off current 5.0 V, all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.7 mA | -13.1 to -11.3 mA |
-| Peak current in the window | 100 mA +-20 % | 101.1 to 101.6 mA | 101.2 to 102.3 mA | 105.6 to 106.1 mA |
+| Efficiency, 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.8 % | 88.6 % |
+| Turn-off current 3.3 V, all four load points | +-20 mA | -7.3 to -7.0 mA | -6.9 to -6.1 mA | -5.9 to -5.7 mA |
+| Turn-off current 5.0 V, all four load points | +-20 mA | -11.7 to -10.4 mA | -11.7 to -9.7 mA | -10.0 to -9.1 mA |
+| Peak current in the window | 100 mA +-20 % | 101.2 to 101.6 mA | 101.2 to 101.9 mA | 105.6 to 106.2 mA |
+| Junction conduction, worst release, all four load points | 1.5 ns | 0.27 ns | 0.16 ns | 0.34 ns |
 | Wake-up to 3 % | 200 us | no figure in CI | no figure in CI | no figure in CI |
 | Quiescent current | 40 uA | 7.00 uA | | |
 | Power-down current, vin + out3v3 + out5v0 | 2 uA | | | 0.91 uA |
 | Bias start-up | 10 us | 0.26 us | 0.39 us | 0.20 us |
-| 3.3 V detector trip after trim, 10 samples | +-3 mV | -2.44 to 0.35 mV | -2.46 to 0.83 mV | -3.28 to 2.17 mV (missed) |
-| 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.25 to 0.27 mV | -2.03 to 0.38 mV | -3.03 to 1.65 mV (missed) |
-| 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -7.4 to 7.4 / -9.5 to 13.0 mV | -8.0 to 6.8 / -9.8 to 12.3 mV | -6.8 to 7.6 / -8.5 to 13.1 mV |
-| Model efficiency less transistor efficiency, 1 mA / 1 mA (model_agreement) | +-3 points | -0.61 points (88.1 % / 88.7 %) | | |
+| 3.3 V detector trip after trim, 10 samples | +-3 mV | -2.04 to 1.35 mV | -1.67 to 0.83 mV | -2.99 to 2.77 mV |
+| 5.0 V detector trip after trim, 10 samples | +-3 mV | -2.05 to 1.57 mV | -1.07 to 0.46 mV | -2.63 to 2.17 mV |
+| 3.3 V / 5.0 V detector offset before trim, 10 samples | printed | -2.3 to 11.9 / 0.4 to 13.4 mV | -4.2 to 10.7 / -1.4 to 11.3 mV | -0.2 to 13.0 / 2.4 to 15.4 mV |
+| Model efficiency less transistor efficiency, 1 mA / 1 mA (model_agreement) | +-3 points | -0.18 points (88.5 % / 88.7 %) | | |
 | Cold start to regulation on the model (stretch) | 1 ms | no figure | no figure | no figure |
 | Trim logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Routed trim logic: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 17.53 ns, 0.104 ns, 0 | | |
-| hebo_zcd: 5.0 V trip after trim, drawn core, 10 samples | +-3 mV | -2.25 to 0.27 mV | | |
+| hebo_zcd: 5.0 V trip after trim, drawn core, 10 samples | +-3 mV | -2.05 to 1.57 mV | | |
 
 The drawn core and its three leaf cells have no error in the sign-off's
-DRC and match their schematics in LVS. Its area is 80,422 um2. The four
+DRC and match their schematics in LVS. Its area is 75,618 um2. The four
 planted faults are each caught: a bias start-up device on the wrong node
 (bias_startup), MP3's well on out3v3 (model_agreement), a SAR bit on the
 wrong comparator polarity (logic_bench) and a missing DAC unit (LVS of
-hebo_zcd). Every regulation run printed cal and ready at 20.002 and 36.005
-to 36.009 us, against 20.001 and 36.001 us for the RTL in Icarus with the
-same clock and pd. No run counted a charge started with no output sagged,
-a charge repeated inside a pulse, or a release ended by its timeout. The
-output error is read through a 20 MHz bandwidth limit. Efficiency is read
-over a window whose ends have the inductor at rest (doc/failures), and
-ranged from 87.6 to 89.3 % over the other load points. The regulation runs
-took 237 to 547 CPU-seconds each, and two of the six mixed-load runs
-(488 s at tt and 547 s at ss) were over the 8 CPU-minutes aimed at.
+hebo_zcd). Every regulation run printed cal at 20.002 to 20.003 us and
+ready at 36.005 to 36.009 us, against 20.001 and 36.001 us for the RTL in
+Icarus with the same clock and pd. No run counted a charge started with no
+output sagged, a charge repeated inside a pulse, or a release ended by its
+timeout. The junction time counts the drain junctions' forward current in
+every release, and sw rose at most 0.97 V over out5v0. The output error is
+read through a 20 MHz bandwidth limit. Efficiency is read over a window
+whose ends have the inductor at rest (doc/failures), and ranged from 87.9
+to 89.3 % over the other load points. The regulation runs took 311 to 669
+CPU-seconds each, with three hand wake-up runs beside CI on the same
+machine, and four of the six mixed-load runs were over the 8 CPU-minutes
+aimed at (signoff/pending).
 
-The wake-up has no figure in CI because a whole wake-up costs 27 to 39
-CPU-minutes. `make wakeup-hand` with the drawn core took 79.8 us at tt
-(commit e379fd8), 87.5 us at ss and 72.7 us at ff (commit 553501c). The
-converter model's cold start does not reach regulation within 10 ms at any
-corner, so the stretch row has no figure (datasheet, section 7). The
-cold-start bench by hand (commit 553501c) reached 140 mA at ff from a
-discharged out3v3, against 120 mA, and the corner crossings (make
-crossings, same commit) miss the design plan's detector delay and, at ff
-with a low supply or a short inductance, the 1.5 ns junction time of the
-3.3 V pulse. These stand in `signoff/pending`, which CI prints, with their
-reasons.
+The wake-up has no figure in CI because a whole wake-up costs 26 to 34
+CPU-minutes. `make wakeup-hand` on commit 07b49eb, with the drawn core,
+took 79.5 us at tt, 86.5 us at ss and 71.8 us at ff. The converter model's
+cold start does not reach regulation within 10 ms at any corner, so the
+stretch row has no figure (datasheet, section 7). The corner crossings
+(make crossings on commit 324c0b1) miss only the design plan's detector
+delay. These stand in `signoff/pending`, which CI prints, with their
+reasons. The cold-start bench by hand (commit ee38406) peaks at 92.7,
+85.7 and 106.1 mA at tt, ss and ff from a discharged out3v3, within the
+120 mA allowed.
 
 `make step-check` on commit f5eb5a6 (drawn core) matched the first ten
 pulses at the benches' own steps with a fixed 0.1 ns step
@@ -102,7 +105,7 @@ levels above the leaves are hand-written SPICE in netlist/.
 
 | Block | Function |
 |---|---|
-| hebo_power | MN (nfet_g5v0d10v5, 0.80 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.64 and 1.62 ohm, all at 50 mA and tt in the model bench of the CI run of d4004a7, schematic), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
+| hebo_power | MN (nfet_g5v0d10v5, 0.80 ohm), MP5 and MP3 (pfet_g5v0d10v5, 1.65 and 1.62 ohm, all at 50 mA and tt in the model bench of the CI run of 07b49eb, schematic), vmax3 selector, sw-to-well device, and the drain junctions of MP5 and MP3 as the kit's pnp_05v5 |
 | hebo_driver | level shifters, sw-high dead-time detector, release NANDs and tapered gate drivers, MN's gate chain from vgd (vin while out5v0 is low) |
 | hebo_isense | 1:960 sense FET into res_high_po, comparator against a vref divider, 30 ns blanking |
 | hebo_ctrl | asynchronous pulse sequencer in kit cells, charge and release timeouts, 100 ns off-time, internal power-down, cold-start hand-off and wait |
@@ -206,8 +209,8 @@ KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, trapezoidal integration with
 xmu 0.4 and xtrtol 7. The output error is read through a 20 MHz bandwidth
 limit, as ripple is on a bench, because the 0.5 nH of each output
 capacitor gives a sub-nanosecond spike at every switch edge. The regulation
-bench prints the unfiltered figure as vout_peak_error_pct, 8.8 to 10.0 % in
-the CI run of 80ea28c (extracted core).
+bench prints the unfiltered figure as vout_peak_error_pct, 9.1 to 10.2 % in
+the CI run of 07b49eb (extracted core).
 
 ## 3. Set-up
 

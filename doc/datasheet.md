@@ -80,32 +80,34 @@ the testbenches.
 ## 4. Electrical characteristics
 
 The table gives each row of the specification at each corner it runs, from
-the CI run of commit 80ea28c: the detector core is its extracted layout
+the CI run of commit 07b49eb: the detector core is its extracted layout
 and the other blocks are schematics. Output error is read through a
 20 MHz bandwidth limit. Efficiency is read over a window that begins and
 ends with the inductor at rest.
 
 | Parameter | Condition | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Output error | 1 mA / 1 mA | 3 % | 0.67 % | 0.59 % | 0.56 % |
+| Output error | 1 mA / 1 mA | 3 % | 0.68 % | 0.60 % | 0.56 % |
 | Output error | 100 uA / 100 uA | 3 % | 0.51 % | 0.47 % | 0.59 % |
 | Output error | 1 mA on out3v3, 100 uA on out5v0 | 3 % | 0.68 % | 0.62 % | 0.57 % |
 | Output error | 100 uA on out3v3, 1 mA on out5v0 | 3 % | 0.51 % | 0.47 % | 0.62 % |
-| Efficiency | 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.4 % | 88.7 % |
-| Efficiency, other load points | no row | | 87.8 to 89.3 % | 87.6 to 88.9 % | 88.1 to 89.2 % |
-| Turn-off current, 3.3 V | all four load points | +-20 mA | -8.6 to -7.6 mA | -10.9 to -9.4 mA | -7.1 to -6.6 mA |
-| Turn-off current, 5.0 V | all four load points | +-20 mA | -15.0 to -12.2 mA | -17.6 to -13.7 mA | -13.1 to -11.3 mA |
-| Peak current | all four load points | 100 mA +-20 % (design plan) | 101.1 to 101.6 mA | 101.2 to 102.3 mA | 105.6 to 106.1 mA |
-| Wake-up to 3 % | outputs 5 % low, 1 mA loads | 200 us | 79.8 us (by hand) | 87.5 us (by hand) | 72.7 us (by hand) |
+| Efficiency | 1 mA / 1 mA | 70 % (80 % stretch at tt) | 88.7 % | 88.8 % | 88.6 % |
+| Efficiency, other load points | no row | | 87.9 to 89.2 % | 88.0 to 89.3 % | 88.0 to 89.0 % |
+| Turn-off current, 3.3 V | all four load points | +-20 mA | -7.3 to -7.0 mA | -6.9 to -6.1 mA | -5.9 to -5.7 mA |
+| Turn-off current, 5.0 V | all four load points | +-20 mA | -11.7 to -10.4 mA | -11.7 to -9.7 mA | -10.0 to -9.1 mA |
+| Peak current | all four load points | 100 mA +-20 % (design plan) | 101.2 to 101.6 mA | 101.2 to 101.9 mA | 105.6 to 106.2 mA |
+| Junction conduction a release | all four load points, worst release | 1.5 ns (design review) | 0.27 ns | 0.16 ns | 0.34 ns |
+| sw over out5v0 in a release | all four load points, worst release | printed | 0.92 V | 0.97 V | 0.86 V |
+| Wake-up to 3 % | outputs 5 % low, 1 mA loads | 200 us | 79.5 us (by hand) | 86.5 us (by hand) | 71.8 us (by hand) |
 | Quiescent current | dividers included, no pulse | 40 uA | 7.00 uA | | |
 | Power-down current | vin + out3v3 + out5v0, clk running | 2 uA | | | 0.91 uA |
 | Bias start-up | pd falling to 90 % | 10 us | 0.26 us | 0.39 us | 0.20 us |
-| 3.3 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.44 to 0.35 mV | -2.46 to 0.83 mV | -3.28 to 2.17 mV (missed) |
-| 5.0 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.25 to 0.27 mV | -2.03 to 0.38 mV | -3.03 to 1.65 mV (missed) |
-| 3.3 V detector offset before trim | 10 samples | printed | -7.4 to 7.4 mV | -8.0 to 6.8 mV | -6.8 to 7.6 mV |
-| 5.0 V detector offset before trim | 10 samples | printed | -9.5 to 13.0 mV | -9.8 to 12.3 mV | -8.5 to 13.1 mV |
-| Detector hysteresis 3.3 V / 5.0 V | 10 samples | printed | 12.7 to 15.9 / 11.1 to 13.7 mV | 10.0 to 12.6 / 8.0 to 9.8 mV | 15.3 to 18.8 / 13.5 to 16.4 mV |
-| Model agreement | efficiency, model less transistors, 1 mA / 1 mA | +-3 points | -0.61 points | | |
+| 3.3 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.04 to 1.35 mV | -1.67 to 0.83 mV | -2.99 to 2.77 mV |
+| 5.0 V detector trip after trim | 10 mismatch samples | +-3 mV | -2.05 to 1.57 mV | -1.07 to 0.46 mV | -2.63 to 2.17 mV |
+| 3.3 V detector offset before trim | 10 samples | printed | -2.3 to 11.9 mV | -4.2 to 10.7 mV | -0.2 to 13.0 mV |
+| 5.0 V detector offset before trim | 10 samples | printed | 0.4 to 13.4 mV | -1.4 to 11.3 mV | 2.4 to 15.4 mV |
+| Detector hysteresis 3.3 V / 5.0 V | 10 samples | printed | 11.7 to 13.7 / 10.5 to 12.7 mV | 8.8 to 10.7 / 7.1 to 8.7 mV | 14.5 to 17.1 / 12.9 to 15.3 mV |
+| Model agreement | efficiency, model less transistors, 1 mA / 1 mA | +-3 points | -0.18 points | | |
 
 The wake-up figures come from hand runs (section 5), because CI stops each
 wake-up after 10,000 time points. No regulation run counted a charge
@@ -123,7 +125,7 @@ approximation on both detectors at once, three clocks a bit through
 two-flop synchronisers. It then clears cal and raises ready, and switching
 starts. At 1 MHz, cal rises about 18 us and ready about 34 us after pd
 falls. In every regulation run of the CI run, with pd falling at 2 us, cal
-rose at 20.002 us and ready at 36.005 to 36.009 us, against 20.001 and
+rose at 20.002 to 20.003 us and ready at 36.005 to 36.009 us, against 20.001 and
 36.001 us for the RTL alone in Icarus with the same clock and pd.
 
 The clock is needed only for this search. The macro's clock gate closes
@@ -133,20 +135,20 @@ without a clock until the next wake-up.
 
 With both outputs sagged 5 % and 1 mA loads, pd falling at 5 us, both
 outputs are back within 3 % after the times below (wakeup_time row,
-200 us allowed). A whole wake-up costs 27 to 39 CPU-minutes, so CI stops
+200 us allowed). A whole wake-up costs 26 to 34 CPU-minutes, so CI stops
 each run after 10,000 time points and the row stays open there. The figures
-come from `make wakeup-hand` (drawn core extracted, 300,000 time points).
+come from `make wakeup-hand` on commit 07b49eb (drawn core extracted,
+300,000 time points).
 
-| Corner | Back within 3 % | Pulses | Run |
+| Corner | Back within 3 % | Pulses | CPU time |
 |---|---|---|---|
-| tt | 79.8 us | 93 | commit e379fd8 |
-| ss | 87.5 us | 101 | commit 553501c |
-| ff | 72.7 us | 78 | commit 553501c |
+| tt | 79.5 us | 92 | 29.7 min |
+| ss | 86.5 us | 100 | 34.0 min |
+| ff | 71.8 us | 77 | 26.3 min |
 
-The circuits of the two commits differ in the cold-start path, which is
-idle when out3v3 is above vin + 0.6 V, and in the rail of three pull-ups in
-MN's gate chain, which equals out5v0 in regulation. cal rose at 23.0 us and ready at
-39.0 us in these runs, 18 and 34 us after pd fell.
+No run counted a charge started with no output sagged or a charge repeated
+inside a pulse, and the peaks lay between 100.8 and 105.8 mA. cal rose at
+23.0 us and ready at 39.0 us in these runs, 18 and 34 us after pd fell.
 
 ## 6. Power-down
 
@@ -192,7 +194,7 @@ and while cold is high the sequencer changes three things:
   low out5v0 decays only through that junction.
 
 In regulation cold is low and none of this acts. The quiescent current
-includes the detector's 0.2 to 0.6 uA (same DC sweep). The CI run of d4004a7
+includes the detector's 0.2 to 0.6 uA (same DC sweep). The CI run of 07b49eb
 measured 7.00 uA in all at tt, against 6.64 uA before the detector (CI run
 of 7bf4bc4).
 
@@ -223,8 +225,8 @@ below vin draws no current in regulation (quiescent bench by hand at tt on commi
 7.0047 uA against 7.0046 uA before).
 
 The model carries the same path (section 8). It shows the path to be safe
-but slow. In the CI run of commit 80ea28c, 10 ms after pd falls with 1 mA
-loads, out3v3 has reached 2.00, 1.96 and 1.48 V and out5v0 2.88, 4.93 and
+but slow. In the CI run of commit 07b49eb, 10 ms after pd falls with 1 mA
+loads, out3v3 has reached 2.00, 1.96 and 1.49 V and out5v0 2.88, 4.96 and
 5.00 V at tt, ss and ff, with no inductor current above 119.8 mA and
 out5v0 never above its regulation. A hand run of the model with the tt
 block figures and 100 uA loads has out5v0 in regulation after 3.8 ms,
@@ -270,29 +272,29 @@ outputs and compares the efficiencies (model_agreement). Both are read over
 a window that begins and ends with the inductor at rest.
 
 The table gives the block figures and the model's results at each corner,
-from the CI run of commit 80ea28c. The block figures are those of the
+from the CI run of commit 07b49eb. The block figures are those of the
 schematic blocks with the drawn core extracted. Every figure on the model's
 side is the model's.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| MN / MP5 / MP3 on-resistance at 50 mA | 0.80 / 1.64 / 1.62 ohm | 0.68 / 1.43 / 1.40 ohm | 0.90 / 1.82 / 1.77 ohm |
+| MN / MP5 / MP3 on-resistance at 50 mA | 0.80 / 1.65 / 1.62 ohm | 0.68 / 1.41 / 1.40 ohm | 0.90 / 1.84 / 1.77 ohm |
 | Peak current, 5.0 V pulse | 101.7 mA | 98.8 mA | 108.4 mA |
-| Detector and turn-off delay from zero current, 5.0 V / 3.3 V | 13.9 / 20.4 ns | 14.1 / 21.1 ns | 14.9 / 22.2 ns |
-| Gate and control energy from out5v0, 5.0 V pulse | 1.12 nJ | 1.12 nJ | 1.15 nJ |
+| Detector and turn-off delay from zero current, 5.0 V / 3.3 V | 8.1 / 10.2 ns | 9.1 / 12.4 ns | 8.0 / 9.6 ns |
+| Gate and control energy from out5v0, 5.0 V pulse | 1.11 nJ | 1.10 nJ | 1.17 nJ |
 | Switch node capacitance | 4.8 pF | 4.7 pF | 5.4 pF |
 | MP5 junction at 50 mA: drop / share into out5v0 | 0.90 V / 23 % | 0.98 V / 33 % | 0.82 V / 23 % |
-| Model efficiency, 1 mA / 1 mA, 1 ms window | 88.1 % | 87.6 % | 88.5 % |
+| Model efficiency, 1 mA / 1 mA, 1 ms window | 88.5 % | 88.1 % | 88.8 % |
 | Transistor efficiency, same loads | 88.7 % | | |
-| efficiency_delta_pts (model_agreement, +-3) | -0.61 | | |
-| Model turn-off current 3.3 V / 5.0 V | -6.7 / -9.7 mA | -7.7 / -10.4 mA | -6.4 / -9.7 mA |
-| Largest output error in 1 ms load steps, 3.3 V / 5.0 V | 0.49 / 0.41 % | 0.53 / 0.36 % | 0.36 / 0.10 % |
-| Cold start, 1 mA loads, 10 ms: out3v3 / out5v0 reached | 2.00 / 2.88 V | 1.96 / 4.93 V | 1.48 / 5.00 V |
-| Cold start, largest inductor current | 112.0 mA | 108.0 mA | 119.8 mA |
+| efficiency_delta_pts (model_agreement, +-3) | -0.18 | | |
+| Model turn-off current 3.3 V / 5.0 V | -3.4 / -5.7 mA | -4.6 / -6.8 mA | -2.8 / -5.2 mA |
+| Largest output error in 1 ms load steps, 3.3 V / 5.0 V | 0.49 / 0.42 % | 0.53 / 0.38 % | 0.36 / 0.11 % |
+| Cold start, 1 mA loads, 10 ms: out3v3 / out5v0 reached | 2.00 / 2.88 V | 1.96 / 4.96 V | 1.49 / 5.00 V |
+| Cold start, largest inductor current | 112.0 mA | 108.2 mA | 119.8 mA |
 
 The load steps take each output in turn from 100 uA to 1 mA and back,
 each level held for 1 ms, with the other output at 1 mA. No release ended
-by its timeout in them. The model's turn-off currents are 1 to 7 mA less
+by its timeout in them. The model's turn-off currents are 1.5 to 6 mA less
 negative than those of the transistor regulation runs (section 4). Its
 detector delay is read from one pulse of the pulse_energy deck, and the
 cause of the difference has not been examined. The cold start reaches regulation at no
@@ -317,7 +319,7 @@ script writes into build/, and no GDS is kept in the repository.
 signoff/hebo_zcd.toml checks the core. In the CI run the sign-off's DRC
 (the kit's KLayout deck and Magic's full rules) found no error in the core
 or its three leaf cells, LVS matched all four cells, and the planted
-missing DAC unit failed LVS as it must. The core's area is 80,422 um2.
+missing DAC unit failed LVS as it must. The core's area is 75,618 um2.
 Every bench of signoff/hebo.toml simulates the core from its extracted
 layout with its capacitances.
 
@@ -362,7 +364,7 @@ one corner a session, with a 5 % derate early and late. pd and the
 comparator inputs have no clock and are bounded at 20 ns, as are the
 outputs, with no hold check on either.
 
-The table below gives the logic's figures from the CI run of d4004a7
+The table below gives the logic's figures from the CI run of 07b49eb
 (Icarus RTL and gate level, and the routed layout's own extraction).
 
 | Row | Figure | Limit | CI run |
@@ -380,18 +382,15 @@ catches it.
 ## 11. Not met
 
 The items below are not met or not built. Each stands in signoff/pending
-with its best figure, except the stretch row, which gates nothing.
+with its best figure. The stretch row gates nothing.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| zcd_trip_3v3 and zcd_trip_5v0 at ff | -3.28 mV (2 of 10 samples) and -3.03 mV (1 of 10) in the CI run; best -3.03 mV in 1 of 30 on commit f5eb5a6 | The trim step grows to about 5 mV at 85 C, and the search rounds toward the negative side because the comparator does not finish a rising edge near its threshold within the one clock it is given. Three attempts are recorded in the design failure note "Trim search rounds one way at ff with the drawn core". tt and ss are met. |
-| wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 27 to 39 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
+| wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 26 to 34 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
 | coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
 | Detector delay budget of the design plan | 13.8 to 14.5 ns (5.0 V) and 16.1 to 17.0 ns (3.3 V) against 8 and 12 ns, at the crossing corners (make crossings on commit 324c0b1) | The extracted core's stage wiring slows the comparator. Seven attempts are recorded in the design failure note "Drawn ZCD core three times slower than its schematic", and without any stage wiring the comparator gives 5.8 ns. The turn-off rows that the budget protects are met at every corner. |
 
-The crossing results are in doc/crossings.rst (section 6). Each
-regulation run is meant to stay under 8 CPU-minutes, and in the CI run the
-six mixed-load runs took 352 to 547 CPU-seconds, two of them over.
+The crossing results are in doc/crossings.rst (section 6).
 
 ## 12. Plots
 
