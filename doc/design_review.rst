@@ -266,18 +266,19 @@ signoff sim.
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
      - cpu_s of every bench. The CI run of commit 07b49eb took 128
-       CPU-minutes and 38 min 32 s on 8 cores, under the 150 CPU-minutes
-       allowed, with three hand wake-up runs beside it on the same machine.
-       It holds the model bench at three corners, with one transistor
-       regulation run at tt, and the planted MP3 well fault, whose rerun of
-       the model bench took 895 s of the faults check. Each regulation run
-       took 311 to 669 CPU-seconds, and the six runs with one output at
-       100 uA and the other at 1 mA took 427 to 669 s, over the 8
-       CPU-minutes aimed at in four cases, as their window must hold the
-       light output's whole burst (130 us) while the heavy one pulses 14 to
-       20 times. The same tt run with 1 mA loads took 204 s alone by hand
-       and 311 s in CI, so the load of the machine adds to these figures.
-       The wake-up run stops after 10,000 time points in CI.
+       CPU-minutes and 38 min 32 s on 8 cores, and the run of d041e38, with
+       the same circuit and figures, 171 CPU-minutes and 47 min 19 s, over
+       the 150 CPU-minutes allowed (signoff/pending). Both hold the model
+       bench at three corners, with one transistor regulation run at tt,
+       and the planted MP3 well fault, which reruns the model bench (the
+       faults check took 896 and 1266 s). In the run of d041e38 each
+       regulation run took 236 to 572 CPU-seconds, and the six runs with
+       one output at 100 uA and the other at 1 mA took 422 to 572 s, over
+       the 8 CPU-minutes aimed at in three cases, as their window must hold
+       the light output's whole burst while the heavy one pulses 14 to 20
+       times. Alone by hand the three slowest took 396 to 461 s, so the
+       load of the machine adds up to a quarter. The wake-up run stops
+       after 10,000 time points in CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

@@ -29,10 +29,13 @@ successive-approximation trim of both detectors before switching starts.
 ## 1. Results
 
 The figures below come from a run of `bash .ci/run` on a clean clone of
-commit 07b49eb, with the shared material beside it and an empty HOME. It
-took 38 min 32 s on 8 cores and 128 CPU-minutes (user and system time of
-every process), and it ended in
-`SIGNOFF OPEN` for hebo and `SIGNOFF PASS` for hebo_zcd. The ZCD core is
+commit 07b49eb, with the shared material beside it and an empty HOME, and
+a second run on commit d041e38, which changes only documents and plots,
+printed the same figures. Both ended in `SIGNOFF OPEN` for hebo and
+`SIGNOFF PASS` for hebo_zcd. The first took 38 min 32 s on 8 cores and
+128 CPU-minutes (user and system time of every process), the second
+47 min 19 s and 171 CPU-minutes, over the 150 CPU-minutes allowed
+(signoff/pending). The ZCD core is
 the drawn layout, extracted with its capacitances, in every bench. The
 other blocks are simulated from their schematics, as no layout is drawn
 for them. The datasheet (doc/datasheet.md) gives every figure with its
@@ -77,10 +80,12 @@ timeout. The junction time counts the drain junctions' forward current in
 every release, and sw rose at most 0.97 V over out5v0. The output error is
 read through a 20 MHz bandwidth limit. Efficiency is read over a window
 whose ends have the inductor at rest (doc/failures), and ranged from 87.9
-to 89.3 % over the other load points. The regulation runs took 311 to 669
-CPU-seconds each, with three hand wake-up runs beside CI on the same
-machine, and four of the six mixed-load runs were over the 8 CPU-minutes
-aimed at (signoff/pending).
+to 89.3 % over the other load points. The regulation runs took 236 to 572
+CPU-seconds each in the run of d041e38, and three of the six mixed-load
+runs were over the 8 CPU-minutes aimed at (signoff/pending). The same
+deterministic runs took up to 669 s in the run of 07b49eb and 396 to 461 s
+alone by hand, so the CPU time of a run on this machine varies by a third
+with its load.
 
 The wake-up has no figure in CI because a whole wake-up costs 26 to 34
 CPU-minutes. `make wakeup-hand` on commit 07b49eb, with the drawn core,
