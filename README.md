@@ -84,17 +84,20 @@ to 89.3 % over the other load points. The regulation runs took 236 to 572
 CPU-seconds each in the run of d041e38, and three of the six mixed-load
 runs were over the 8 CPU-minutes aimed at (signoff/pending). The same
 deterministic runs took up to 669 s in the run of 07b49eb and 396 to 461 s
-alone by hand, so the CPU time of a run on this machine varies by a third
+alone by hand on that commit, so the CPU time of a run on this machine varies by a third
 with its load.
 
 The wake-up has no figure in CI because a whole wake-up costs 26 to 34
 CPU-minutes. `make wakeup-hand` on commit 07b49eb, with the drawn core,
-took 79.5 us at tt, 86.5 us at ss and 71.8 us at ff. The converter model's
+took 79.5 us at tt, 86.5 us at ss and 71.8 us at ff (schematic blocks,
+drawn core extracted). The converter model's
 cold start does not reach regulation within 10 ms at any corner, so the
 stretch row has no figure (datasheet, section 7). The corner crossings
-(make crossings on commit 324c0b1) miss only the design plan's detector
+(make crossings on commit 324c0b1, schematic blocks, drawn core extracted)
+miss only the design plan's detector
 delay. These stand in `signoff/pending`, which CI prints, with their
-reasons. The cold-start bench by hand (commit ee38406) peaks at 92.7,
+reasons. The cold-start bench by hand (commit ee38406, schematic blocks,
+drawn core extracted) peaks at 92.7,
 85.7 and 106.1 mA at tt, ss and ff from a discharged out3v3, within the
 120 mA allowed.
 

@@ -328,7 +328,8 @@ layout with its capacitances.
 Extraction slowed the comparators, as the wiring of their second and third
 stages added capacitance. The device rows now end at the trunks of those
 stages, the second-stage tail is 20 uA and the third-stage tail about 80 uA.
-The extracted detectors' delays (zcd_delay bench by hand on commit 5ac20b2)
+The extracted detectors' delays (zcd_delay bench by hand on commit 5ac20b2,
+drawn core extracted)
 are then 14.5 ns (5.0 V) and 17.0 ns (3.3 V) at slow_cold and 13.9 and
 16.1 ns at fast_hot_low, against 21.5 and 25.9 ns at slow_cold on commit
 553501c. That still
