@@ -85,8 +85,8 @@ The table below lists the findings of the first review.
        (doc/failures/model_coldstart_handoff.rst). As built, out5v0's
        request starts the hand-off pulses while out3v3 is low, each
        handed on after about 30 ns, and the model's current stays below
-       112 mA. The start is still slow, and the stretch row coldstart_model
-       has no figure (datasheet, section 11).
+       112 mA. out3v3 does not reach regulation at any corner, and the
+       stretch row coldstart_model has no figure (datasheet, section 11).
    * - 6
      - The vmax3 pair conducts only |Vtp| past the crossing, while MP3's
        drain junction opens first and injects into the substrate.

@@ -34,13 +34,14 @@ about 30 ns, so that the current rises by at most about 12 mA into a
 discharged out3v3. out5v0 is never charged past its regulation (at most
 5.02 V in the model) and no current exceeds 112 mA in the model.
 
-Not fixed: the start is slow. With the cold wait and 30 ns in out3v3 a
-pulse, the model has out5v0 at 2.88 V and out3v3 at 2.00 V 10 ms after pd
-falls with 1 mA loads. With 100 uA loads out5v0 is in regulation after
-3.8 ms, but out3v3 stalls at 1.88 V, where the little charge each hand-off
-gives it equals its load, below the vin + 0.6 V at which the hand-offs
-end. The specification's stretch row (1 ms, on the model) is missed and
-has no figure. Charging out3v3 while it is below vin needs another path,
-for example releases into out3v3 that start with no charge phase and end
-after a time set by vin - out3v3, or a hand-off threshold just above vin
-with 3.3 V releases ended by their timeout above it.
+Not fixed: out3v3 does not reach regulation. With the cold wait and
+30 ns in out3v3 a pulse, the model has out5v0 at 2.88 V and out3v3 at
+2.00 V 10 ms after pd falls with 1 mA loads. With 100 uA loads out5v0 is
+in regulation after 3.8 ms, but out3v3 stalls at 1.88 V, where the
+little charge each hand-off gives it equals its load, below the
+vin + 0.6 V at which the hand-offs end. The specification's stretch row
+(1 ms, on the model) is missed and has no figure. Charging out3v3 while
+it is below vin needs another path, for example releases into out3v3
+that start with no charge phase and end after a time set by vin -
+out3v3, or a hand-off threshold just above vin with 3.3 V releases ended
+by their timeout above it.

@@ -2,12 +2,15 @@
 
 HEBO is a single-inductor dual-output PFM boost converter macro for a SKY130
 sensor chip. From a 1.62 V to 1.98 V rail it makes 3.3 V and 5.0 V at 100 uA
-to 1 mA on each output. Each pulse charges a 4.7 uH inductor through the
-low-side switch to about 100 mA and releases it into the output that has
-sagged. A trimmed zero-current detector ends each release as the switch node
-falls to that output, so no reverse current flows through the high-side
-switch. A power-down pin puts the macro to sleep, and every wake-up runs a
-successive-approximation trim of both detectors before switching starts.
+to 1 mA on each output. On the converter model it does not start from
+discharged outputs (datasheet, section 7). Its figures hold from outputs
+near regulation, as after a wake-up. Each pulse charges a 4.7 uH inductor
+through the low-side switch to about 100 mA and releases it into the output
+that has sagged. A trimmed zero-current detector ends each release as the
+switch node falls to that output, so no reverse current flows through the
+high-side switch. A power-down pin puts the macro to sleep, and every
+wake-up runs a successive-approximation trim of both detectors before
+switching starts.
 
 ```
  vin ──[L 4.7u]──┬── sw ──────────────┬─[MP5]── out5v0 ─┬─ 2.2u ─ load

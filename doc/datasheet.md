@@ -4,7 +4,9 @@
 
 HEBO is a single-inductor dual-output boost converter macro for a SKY130
 sensor chip. From a 1.62 V to 1.98 V rail it makes 3.3 V for the sensor's
-analog front end and 5.0 V for its bias, each at 100 uA to 1 mA. It runs
+analog front end and 5.0 V for its bias, each at 100 uA to 1 mA. On the
+converter model it does not start from discharged outputs (section 7).
+Its figures hold from outputs near regulation, as after a wake-up. It runs
 in discontinuous conduction with pulse-frequency modulation. Each pulse
 charges a 4.7 uH inductor through the low-side switch MN until a sense-FET
 comparator sees about 100 mA, then releases the energy through one
@@ -58,7 +60,7 @@ The macro has the pins below. Digital inputs are at the VIN level.
 | out5v0 | output | 5.0 V | 5.0 V output, to 2.2 uF, and the VH supply |
 | vref | input | 1.20 V | reference from the chip |
 | clk | input | VIN | 1 MHz clock for the trim search |
-| pd | input | VIN | power-down, high asleep; its fall starts a wake-up |
+| pd | input | VIN | power-down, high asleep. It must be high while vin rises, and its fall starts a wake-up |
 | ready | output | VIN | trim done and switching enabled |
 
 ## 3. Operating conditions
@@ -155,9 +157,10 @@ inside a pulse, and the peaks lay between 100.8 and 105.8 mA. cal rose at
 While pd is high the trim logic is held in reset with its clock gated off,
 ready is low, and the bias, the comparators and the divider switches are
 off. MN's gate is held at ground and the PMOS gates at their own rails by
-drivers that stay powered from the outputs. A pd that rises during a pulse
-takes effect once the pulse has ended, so ready never falls in the middle of
-a pulse.
+drivers that stay powered from the outputs. The trim logic has no power-on
+reset and is reset by pd alone, so pd must be held high while vin rises
+into its range. A pd that rises during a pulse takes effect once the pulse
+has ended, so ready never falls in the middle of a pulse.
 
 The pd_pulse bench (by hand at tt on commit fa51465, whole circuit with the
 drawn core extracted and the trim RTL) raises pd inside a pulse and wakes
@@ -224,10 +227,11 @@ releases now pass through the drain junctions alone. The detector of out3v3
 below vin draws no current in regulation (quiescent bench by hand at tt on commit ee38406,
 7.0047 uA against 7.0046 uA before).
 
-The model carries the same path (section 8). It shows the path to be safe
-but slow. In the CI run of commit 07b49eb, 10 ms after pd falls with 1 mA
-loads, out3v3 has reached 2.00, 1.96 and 1.49 V and out5v0 2.88, 4.96 and
-5.00 V at tt, ss and ff, with no inductor current above 119.8 mA and
+The model carries the same path (section 8). On the model the path keeps
+the current within its limit, but it does not bring out3v3 into regulation
+at any corner. In the CI run of commit 07b49eb, 10 ms after pd falls with
+1 mA loads, out3v3 has reached 2.00, 1.96 and 1.49 V and out5v0 2.88, 4.96
+and 5.00 V at tt, ss and ff, with no inductor current above 119.8 mA and
 out5v0 never above its regulation. A hand run of the model with the tt
 block figures and 100 uA loads has out5v0 in regulation after 3.8 ms,
 while out3v3 stalls at 1.88 V, where the charge of the 30 ns hand-offs
@@ -390,7 +394,7 @@ with its best figure. The stretch row gates nothing.
 | wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 26 to 34 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
 | CI run cost | 128 CPU-minutes on commit 07b49eb, 171 on d041e38, against 150 | The ngspice runs alone take about 142 CPU-minutes, and the total moves with the machine's load. |
 | Regulation run cost | 422 to 572 CPU-seconds for the mixed-load runs in CI (d041e38), 396 to 461 s alone by hand, against 480 s | The window must hold the light output's first burst while the heavy output pulses. |
-| coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
+| coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse, so out3v3 does not reach regulation and the macro does not start from discharged outputs (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
 | Detector delay budget of the design plan | 13.8 to 14.5 ns (5.0 V) and 16.1 to 17.0 ns (3.3 V) against 8 and 12 ns, at the crossing corners (make crossings on commit 324c0b1) | The extracted core's stage wiring slows the comparator. Seven attempts are recorded in the design failure note "Drawn ZCD core three times slower than its schematic", and without any stage wiring the comparator gives 5.8 ns. The turn-off rows that the budget protects are met at every corner. |
 
 The crossing results are in doc/crossings.rst (section 6).
