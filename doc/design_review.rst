@@ -265,20 +265,20 @@ signoff sim.
        chgtol 1e-13, xtrtol 7, trapezoidal integration with xmu 0.4,
        a clock that stops after ready, and outputs held until ready in the
        regulation bench.
-     - cpu_s of every bench. The CI run of commit 07b49eb took 128
-       CPU-minutes and 38 min 32 s on 8 cores, and the run of d041e38, with
-       the same circuit and figures, 171 CPU-minutes and 47 min 19 s, over
-       the 150 CPU-minutes allowed (signoff/pending). Both hold the model
-       bench at three corners, with one transistor regulation run at tt,
-       and the planted MP3 well fault, which reruns the model bench (the
-       faults check took 896 and 1266 s). In the run of d041e38 each
-       regulation run took 236 to 572 CPU-seconds, and the six runs with
-       one output at 100 uA and the other at 1 mA took 422 to 572 s, over
-       the 8 CPU-minutes aimed at in three cases, as their window must hold
-       the light output's whole burst while the heavy one pulses 14 to 20
-       times. Alone by hand the three slowest took 396 to 461 s, so the
-       load of the machine adds up to a quarter. The wake-up run stops
-       after 10,000 time points in CI.
+     - cpu_s of every bench. The CI runs of commits 07b49eb, d041e38 and
+       1f0a1cb, with the same circuit and figures, took 128, 171 and 125.5
+       CPU-minutes and 38 min 32 s, 47 min 19 s and 33 min 42 s on 8 cores,
+       against the design plan's 200 CPU-minutes and 45 minutes. Each holds
+       the model bench at three corners, with one transistor regulation run
+       at tt, and the planted MP3 well fault, which reruns the model bench
+       (the faults check took 896, 1266 and 893 s). The six regulation runs
+       with one output at 100 uA and the other at 1 mA took 422 to 572 s in
+       the run of d041e38, three of them over the 8 CPU-minutes aimed at
+       (signoff/pending), and 325 to 461 s in the run of 1f0a1cb, as their
+       window must hold the light output's whole burst while the heavy one
+       pulses 14 to 20 times. Alone by hand on 07b49eb the three slowest
+       took 396 to 461 s. The wake-up run stops after 10,000 time points in
+       CI.
    * - 23
      - The detector's hysteresis switch kicked charge against its own flip
        and chattered at the re-arm threshold.

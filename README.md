@@ -32,17 +32,17 @@ switching starts.
 ## 1. Results
 
 The figures below come from a run of `bash .ci/run` on a clean clone of
-commit 07b49eb, with the shared material beside it and an empty HOME, and
-a second run on commit d041e38, which changes only documents and plots,
-printed the same figures. Both ended in `SIGNOFF OPEN` for hebo and
-`SIGNOFF PASS` for hebo_zcd. The first took 38 min 32 s on 8 cores and
-128 CPU-minutes (user and system time of every process), the second
-47 min 19 s and 171 CPU-minutes, over the 150 CPU-minutes allowed
-(signoff/pending). The ZCD core is
-the drawn layout, extracted with its capacitances, in every bench. The
-other blocks are simulated from their schematics, as no layout is drawn
-for them. The datasheet (doc/datasheet.md) gives every figure with its
-conditions.
+commit 07b49eb, with the shared material beside it and an empty HOME. Runs
+on commits d041e38 and 1f0a1cb, which change only documents, plots and the
+pending list, printed the same figures. All three ended in `SIGNOFF OPEN`
+for hebo and `SIGNOFF PASS` for hebo_zcd. They took 38 min 32 s, 47 min
+19 s and 33 min 42 s on 8 cores, and 128, 171 and 125.5 CPU-minutes (user
+and system time of every process), against the design plan's
+200 CPU-minutes and 45 minutes. The run of d041e38 was over in wall time.
+The ZCD core is the drawn layout, extracted with its capacitances, in every
+bench. The other blocks are simulated from their schematics, as no layout
+is drawn for them. The datasheet (doc/datasheet.md) gives every figure with
+its conditions.
 
 The table gives each row at each corner it runs.
 
@@ -86,9 +86,9 @@ whose ends have the inductor at rest (doc/failures), and ranged from 87.9
 to 89.3 % over the other load points. The regulation runs took 236 to 572
 CPU-seconds each in the run of d041e38, and three of the six mixed-load
 runs were over the 8 CPU-minutes aimed at (signoff/pending). The same
-deterministic runs took up to 669 s in the run of 07b49eb and 396 to 461 s
-alone by hand on that commit, so the CPU time of a run on this machine varies by a third
-with its load.
+deterministic runs took up to 669 s in the run of 07b49eb, 180 to 461 s in
+the run of 1f0a1cb and 396 to 461 s alone by hand on 07b49eb, so the CPU
+time of a run on this machine moves with its load.
 
 The wake-up has no figure in CI because a whole wake-up costs 26 to 34
 CPU-minutes. `make wakeup-hand` on commit 07b49eb, with the drawn core,
@@ -131,14 +131,14 @@ levels above the leaves are hand-written SPICE in netlist/.
 
 A pulse ends its dead time on sw itself. A thick-oxide detector of sw,
 precharged only during the charge, lets the chosen PMOS turn on once sw has
-risen past about 0.8 V. The single-pulse bench (signoff sim, schematic,
-before the drawn core) measured the drain junction conducting for 0.79 to
-1.43 ns over tt, ss and ff against 1.5 ns. The
-trim search needs the clock only during the wake-up. The macro gates the
-clock off once ready rises, and the regulation and wake-up testbenches also
-stop the bench clock after ready to save simulation time. The quiescent and
-power-down testbenches keep it running, and simulate the trim logic as kit
-cells at steps of at most 20 ns, since longer steps let its counter jump.
+risen past about 0.8 V. The drain junctions then conduct for at most
+0.34 ns a release against 1.5 ns (section 1, CI run of 07b49eb, drawn core
+extracted). The trim search needs the clock only during the wake-up. The
+macro gates the clock off once ready rises, and the regulation and wake-up
+testbenches also stop the bench clock after ready to save simulation time.
+The quiescent and power-down testbenches keep it running, and simulate the
+trim logic as kit cells at steps of at most 20 ns, since longer steps let
+its counter jump.
 
 The trim logic is also placed and routed by the stock OpenROAD flow on
 sky130hd (`make flow`, outputs in build/flow). It is timed on the final

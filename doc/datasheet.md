@@ -320,10 +320,11 @@ between dummies, and a grounded guard ring around each detector. Every pin
 is labelled on metal in the top cell (`make layout`, image below). The
 script writes into build/, and no GDS is kept in the repository.
 
-signoff/hebo_zcd.toml checks the core. In the CI run the sign-off's DRC
+signoff/hebo_zcd.toml checks the core. In the CI run of 1f0a1cb the sign-off's DRC
 (the kit's KLayout deck and Magic's full rules) found no error in the core
 or its three leaf cells, LVS matched all four cells, and the planted
-missing DAC unit failed LVS as it must. The core's area is 75,618 um2.
+missing DAC unit failed LVS as it must. The core's area, as the sign-off
+printed it in that run, is 75,618 um2.
 Every bench of signoff/hebo.toml simulates the core from its extracted
 layout with its capacitances.
 
@@ -392,10 +393,9 @@ with its best figure. The stretch row gates nothing.
 | Item | Best figure | Reason |
 |---|---|---|
 | wakeup_time in CI | met by hand at every corner (section 5) | A whole wake-up costs 26 to 34 CPU-minutes, so the CI run stops after 10,000 time points and gives no figure. |
-| CI run cost | 128 CPU-minutes on commit 07b49eb, 171 on d041e38, against 150 | The ngspice runs alone take about 142 CPU-minutes, and the total moves with the machine's load. |
-| Regulation run cost | 422 to 572 CPU-seconds for the mixed-load runs in CI (d041e38), 396 to 461 s alone by hand, against 480 s | The window must hold the light output's first burst while the heavy output pulses. |
-| coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse, so out3v3 does not reach regulation and the macro does not start from discharged outputs (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
-| Detector delay budget of the design plan | 13.8 to 14.5 ns (5.0 V) and 16.1 to 17.0 ns (3.3 V) against 8 and 12 ns, at the crossing corners (make crossings on commit 324c0b1) | The extracted core's stage wiring slows the comparator. Seven attempts are recorded in the design failure note "Drawn ZCD core three times slower than its schematic", and without any stage wiring the comparator gives 5.8 ns. The turn-off rows that the budget protects are met at every corner. |
+| Regulation run cost | 422 to 572 CPU-seconds for the mixed-load runs in the CI run of d041e38 and 325 to 461 s in that of 1f0a1cb, 396 to 461 s alone by hand on 07b49eb, against 480 s (schematic blocks, drawn core extracted) | The window must hold the light output's first burst while the heavy output pulses, and the CPU time moves with the machine's load. |
+| coldstart_model (stretch) | no figure: out3v3 at 1.5 to 2.0 V and out5v0 at 2.9 to 5.0 V after 10 ms (model, CI run of 07b49eb) | The hand-off keeps the current within its limit but gives out3v3 little charge a pulse, so out3v3 does not reach regulation and the macro does not start from discharged outputs (section 7, design failure note "Cold start that overcharges out5v0 or stalls out3v3"). |
+| Detector delay budget of the design plan | 13.8 to 14.5 ns (5.0 V) and 16.1 to 17.0 ns (3.3 V) against 8 and 12 ns, at the crossing corners (make crossings on commit 324c0b1, drawn core extracted) | The extracted core's stage wiring slows the comparator. Seven attempts are recorded in the design failure note "Drawn ZCD core three times slower than its schematic", and without any stage wiring the comparator gives 5.8 ns. The turn-off rows that the budget protects are met at every corner. |
 
 The crossing results are in doc/crossings.rst (section 6).
 
